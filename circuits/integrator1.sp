@@ -1,0 +1,61 @@
+.subckt integrator1 vdd vss vinp vinn vref test trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ p1 p1_b p1e p2 p2_b p2e dac_a dac_b gap ib1 vcmi vcmo outp outn
+
+* TEST ISOLATION
+xtest_p test_b test vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtest_n test_b test vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* series switch in the sampling path, so its 4 um matches the sampling switch
+xiso_p inp_s test_b vinp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xiso_n inn_s test_b vinn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtie_p inp_s test vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtie_n inn_s test vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BOTTOM-PLATE SAMPLING
+* about 250 ohm at 1.08 V, so 6 pF settles in under 3 ns of the 150 ns phase
+xsample_p bottomp p1 inp_s vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsample_n bottomn p1 inn_s vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* shorting the bottom plates sends no common-mode charge, even with Cs+ and Cs- mismatched
+xshort bottomp p2 bottomn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 63.2 um square cmim, 6.0 pF, set by kT/C
+xcs_p topp bottomp cap_cmim w=63.2u l=63.2u
+xcs_n topn bottomn cap_cmim w=63.2u l=63.2u
+xwire_bp bottomp vss cparasitic c=60f
+xwire_bn bottomn vss cparasitic c=60f
+
+* TOP PLATES
+* The early phases open these before the bottom plates, so the charge they inject
+* does not depend on the signal.
+xcm_p topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcm_n topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsum_p topp p2e sumn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsum_n topn p2e sump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwire_tp topp vss cparasitic c=40f
+xwire_tn topn vss cparasitic c=40f
+
+* ONE-BIT DAC
+* d = 1 puts the plus side's Cr1 at vss in phase 1 and at vref in phase 2, which
+* feeds back a negative input. Both bottom plates return to vss in the gap, so each
+* side draws exactly Cr1 vref per clock whatever the bitstream.
+xcr_p topp dacp cap_cmim w=40u l=40u
+xcr_n topn dacn cap_cmim w=40u l=40u
+xref_p dacp dac_b vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgnd_p dacp dac_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgap_p dacp gap vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xref_n dacn dac_a vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgnd_n dacn dac_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgap_n dacn gap vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwire_dp dacp vss cparasitic c=40f
+xwire_dn dacn vss cparasitic c=40f
+
+* TRIM DAC
+xtrim vdd vss vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 p1 p2 topp topn trim_dac
+
+* INTEGRATING AMPLIFIER
+* 63.2 um square cmim, 6.0 pF, a1 = Cs / Ci1 = 1
+xci_p sumn outp cap_cmim w=63.2u l=63.2u
+xci_n sump outn cap_cmim w=63.2u l=63.2u
+xwire_sp sump vss cparasitic c=30f
+xwire_sn sumn vss cparasitic c=30f
+xamp vdd vss sump sumn outp outn ib1 vcmo p1 p1_b p2 p2_b ota1
+
+.ends integrator1

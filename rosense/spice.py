@@ -1,0 +1,115 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*(\S+)(.*)$")
+ANNOTATION = re.compile(r"^(\s+[A-Za-z_]\w*\s*=\s*\S+)*\s*$")
+
+# ngspice reports failures in the log as well as, or instead of, a non-zero exit.
+# The word "error" alone counts, so figure names like error_mv are safe but a
+# deck title or echo must not use the bare word.
+FAILURES = [
+    re.compile(r"\berrors?\b(?!\s*=)", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"doAnalyses", re.IGNORECASE),
+    re.compile(r"run simulation\(s\) aborted", re.IGNORECASE),
+]
+
+
+def read_figures(text: str) -> dict[str, float]:
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value, rest = match.groups()
+
+        # measure lines may carry trailing "targ= .. trig= .." annotations
+        if not ANNOTATION.match(rest):
+            raise SimulationError(f"line {number}: garbled figure line: {line.strip()}")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"line {number}: figure {name} has no number: {value}") from None
+        if not math.isfinite(figures[name]):
+            raise SimulationError(f"line {number}: figure {name} is {value}")
+    return figures
+
+
+def read_table(path, names: list[str]) -> dict[str, np.ndarray]:
+    """Read a wrdata file whose columns alternate time and value, one pair per name."""
+    path = Path(path)
+    if not names:
+        raise SimulationError("no vector names given")
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+
+    columns = 2 * len(names)
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise SimulationError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: non-numeric field") from None
+    if not rows:
+        raise SimulationError(f"{path}: empty")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite value")
+    time = data[:, 0]
+    for k in range(1, len(names)):
+        if not np.array_equal(data[:, 2 * k], time):
+            raise SimulationError(f"{path}: time column of {names[k]} disagrees")
+    if len(time) > 1 and np.any(np.diff(time) <= 0):
+        raise SimulationError(f"{path}: time does not increase")
+
+    table = {"time": time}
+    for k, name in enumerate(names):
+        table[name] = data[:, 2 * k + 1]
+    return table
+
+
+def run(deck_path, workdir, log_path, timeout_s=3600) -> str:
+    deck_path = Path(deck_path).resolve()
+    log_path = Path(log_path).resolve()
+    if not deck_path.is_file():
+        raise SimulationError(f"{deck_path}: missing")
+
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(
+                ["ngspice", "-b", str(deck_path)],
+                cwd=workdir,
+                stdin=subprocess.DEVNULL,
+                stdout=log,
+                stderr=subprocess.STDOUT,
+                timeout=timeout_s,
+            )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s") from None
+    except OSError as error:
+        raise SimulationError(f"{deck_path.name}: ngspice did not start: {error}") from None
+
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exited with {result.returncode}, see {log_path}")
+    for pattern in FAILURES:
+        match = pattern.search(text)
+        if match:
+            raise SimulationError(f"{deck_path.name}: log reports '{match.group(0)}', see {log_path}")
+    return text
