@@ -63,10 +63,9 @@ meas tran next2 when v(p2)=$&vhalf fall=1 td=$&t3
 meas tran next2e when v(p2e)=$&vhalf fall=1 td=$&t3
 meas tran gapon when v(gap)=$&vhalf rise=1 td=$&t2
 meas tran gapoff when v(gap)=$&vhalf fall=1 td=$&t2
-meas tran dacaoff when v(dac_a)=$&vhalf fall=1 td=$&t2
-meas tran dacboff when v(dac_b)=$&vhalf fall=1 td=$&t2
-meas tran dacaon when v(dac_a)=$&vhalf rise=1 td=$&t2
-meas tran dacbon when v(dac_b)=$&vhalf rise=1 td=$&t2
+let dac = v(dac_a) + v(dac_b)
+meas tran dacoff when dac=$&vhalf fall=1 td=$&t2
+meas tran dacon when dac=$&vhalf rise=1 td=$&t2
 meas tran iavg avg i(vdd) from=$&t2 to=$&tstop
 
 let lastoff2 = max(max(off2, off2e), max(off2b, off2eb))
@@ -77,7 +76,7 @@ let nonoverlap_ns = 1e9 * min(firston1 - lastoff2, firston2 - lastoff1)
 let early_lead_ns = 1e9 * min(min(off1 - off1e, off1b - off1eb), min(next2 - next2e, off2b - off2eb))
 let width_ns = 1e9 * min(min(off1 - on1, off1e - on1e), min(next2 - on2, next2e - on2e))
 let gap_ns = 1e9 * (gapoff - gapon)
-let gap_clearance_ns = 1e9 * min(gapon - max(dacaoff, dacboff), min(dacaon, dacbon) - gapoff)
+let gap_clearance_ns = 1e9 * min(gapon - dacoff, dacon - gapoff)
 let idd_ua = -1e6 * iavg
 print nonoverlap_ns early_lead_ns width_ns gap_ns gap_clearance_ns idd_ua
 .endc

@@ -17,8 +17,10 @@ xr1lead p1e_b lead1 vss rppd w=0.5u l=60u b=0 $ lead of the early phase
 xc1lead lead1 vss cap_cmim w=7u l=7u
 xmlead1n late1 lead1 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmlead1p late1 lead1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmlate1_bn p1_b late1 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmlate1_bp p1_b late1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xmlate1_bn1 p1_b p1e vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ early rise, late fall
+xmlate1_bn2 p1_b late1 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xmlate1_bp1 late1_s p1e vdd vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+xmlate1_bp2 p1_b late1 late1_s vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 xmlate1n p1 p1_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmlate1p p1 p1_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xr1delay p1 delay1 vss rppd w=0.5u l=100u b=0 $ non-overlap after phase 1
@@ -39,11 +41,13 @@ xr2lead p2e_b lead2 vss rppd w=0.5u l=60u b=0 $ lead of the early phase
 xc2lead lead2 vss cap_cmim w=7u l=7u
 xmlead2n late2 lead2 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmlead2p late2 lead2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmlate2_bn p2_b late2 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmlate2_bp p2_b late2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xmlate2_bn1 p2_b p2e vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ early rise, late fall
+xmlate2_bn2 p2_b late2 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xmlate2_bp1 late2_s p2e vdd vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+xmlate2_bp2 p2_b late2 late2_s vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 xmlate2n p2 p2_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmlate2p p2 p2_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xr2delay p2 delay2 vss rppd w=0.5u l=200u b=0 $ sets the gap after phase 2
+xr2delay p2 delay2 vss rppd w=0.5u l=150u b=0 $ sets the gap after phase 2
 xc2delay delay2 vss cap_cmim w=11.5u l=11.5u
 xmfree1n free1 delay2 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmfree1p free1 delay2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -79,6 +79,7 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
     lines.append(f"tran 0.5n {stop:.6e} 0 2n")
     lines.append(f"meas tran vref_avg avg i(vref) from={measure_from:.6e} to={stop:.6e}")
     lines.append(f"meas tran supply_avg avg i(vsupply) from={measure_from:.6e} to={stop:.6e}")
+    lines.append("set numdgt=15")
     lines.append("wrdata waves.txt " + " ".join(PROBES))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

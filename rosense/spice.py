@@ -75,6 +75,8 @@ def read_table(path, names: list[str]) -> dict[str, np.ndarray]:
     for k in range(1, len(names)):
         if not np.array_equal(data[:, 2 * k], time):
             raise SimulationError(f"{path}: time column of {names[k]} disagrees")
+    # wrdata prints nine digits unless the deck sets numdgt=15, and with nine
+    # the sub-picosecond steps late in a long run read as repeated times
     if len(time) > 1 and np.any(np.diff(time) <= 0):
         raise SimulationError(f"{path}: time does not increase")
 
