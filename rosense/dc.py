@@ -1,8 +1,17 @@
+import math
 import os
 import sys
 
 from rosense import modulator, spice
 from rosense.settle import Unsettled
+
+
+def error(output: float, vin: float) -> float:
+    """Magnitude of output minus input, so an output stuck at either rail fails a max limit."""
+    difference = output - vin
+    if not math.isfinite(difference):
+        raise ValueError(f"output {output} or input {vin} is not a number")
+    return abs(difference)
 
 
 def main() -> int:
@@ -16,12 +25,11 @@ def main() -> int:
     try:
         figures, table = modulator.simulate("dc", text)
         output = modulator.windows(table, [(start, vdd)], vref)[0]
-    except (spice.SimulationError, Unsettled) as error:
-        print(f"dc: {error}", file=sys.stderr)
+    except (spice.SimulationError, Unsettled) as failure:
+        print(f"dc: {failure}", file=sys.stderr)
         return 1
     print(f"output_mv = {output * 1e3:.6f}")
-    # a magnitude, so a stuck bitstream can never pass by a large negative error
-    print(f"error_mv = {abs(output - vin) * 1e3:.6f}")
+    print(f"error_mv = {error(output, vin) * 1e3:.6f}")
     print(f"vref_ua = {abs(figures['vref_avg']) * 1e6:.6f}")
     print(f"supply_ua = {abs(figures['supply_avg']) * 1e6:.6f}")
     return 0

@@ -86,7 +86,9 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
 
 
 def simulate(name: str, text: str) -> tuple[dict, dict]:
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    """Run one deck in a folder of its own, so that runs may go side by side."""
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+    workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(text)
     log = spice.run(path, workdir, workdir / f"{name}.log")
