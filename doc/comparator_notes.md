@@ -1,0 +1,23 @@
+# Comparator notes
+
+The comparator is a StrongARM latch with a NAND SR latch, 17 MOS in all. It evaluates when p2_b rises at the end of phase 2 and precharges while p2_b is low. The SR latch holds d through the following phase 1 and phase 2.
+
+## Decision time
+
+The testbench (benches/comparator.sp) drives clk like p2_b through 50 Ω with 1 ns edges. It alternates the input between +1 mV and −1 mV differential at vdd/2, so every decision follows one of the other sign. Each output carries the gates of its DAC-phase transmission gates, 40 fF of wire and, on d_b, the bs buffer. Figures below are from the schematic, run as scratch copies of the bench with the kit's corner libraries.
+
+| corner | resolve_ns | failures | kickback_mv (each input, 1 pF) | time from p2_b rising to p1 rising |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 1.36 | 0 | 1.8 | 15.3 ns |
+| ss, 1.08 V, 0 C | 3.49 | 0 | 1.2 | 18.9 ns |
+| ff, 1.32 V, 100 C | 0.88 | 0 | 2.5 | 12.6 ns |
+| ss, 1.08 V, 100 C | 2.65 | 0 | 1.5 | not run |
+| ff, 1.32 V, 0 C | 0.85 | 0 | 2.3 | not run |
+
+The last column comes from a scratch copy of the clock_phases bench (p1 or p1e crossing vdd/2, whichever is first). The kickback is almost all common mode. With ±150 mV per side the differential part is 0.27 mV on 1 pF at tt.
+
+## Failures met
+
+- **Hysteresis from the SR latch load.** With 2 µm NAND input gates on set_b and reset_b, the first bench run at tt gave the wrong decision on every clock at ±0.5 mV and the right one at ±1 mV. The NAND input gate capacitance depends on the state held in d and d_b (a PMOS with its drain at vdd or at vss, a stack node tied to an output or floating), so the two StrongARM outputs see unequal loads while they fall together, before regeneration. Moving the StrongARM-driven NMOS to the grounded end of each stack only reversed the sign of the error. We made the four gates on set_b and reset_b minimum size (0.15 µm) and kept the 2 µm feedback devices that drive the load. The latch then resolves ±0.1 mV at all five corners above.
+- **Precharge of the input drains.** We tried precharging the input pair's drains to vdd (two more PMOS). With the small NAND gates it made no difference at ±0.1 mV, so it was left out.
+- **Simulator resolution.** At reltol=1e-4, the project's setting, decisions at ±0.1 to ±0.5 mV came out wrong on one or two of seven clocks, with no pattern, and came out right at reltol=1e-6. The testbench therefore sets reltol=1e-6. In the whole modulator at reltol=1e-4 this error acts like a few tenths of a millivolt of comparator noise, which the loop shapes like quantization noise.
