@@ -1,7 +1,7 @@
 SIM = signoff sim signoff/rosense.toml
 SEED ?= 4
 
-.PHONY: typ corners trim test blocks signoff clean
+.PHONY: typ corners trim test blocks ota1-offset signoff clean
 
 typ:
 	$(SIM) dc --corner tt --samples 0
@@ -13,7 +13,10 @@ trim:
 	$(SIM) trim --corner tt --samples 1 --seed $(SEED)
 
 blocks:
-	$(SIM) startup ota1_ac ota2_ac trim_dac power clock_phases --corner tt,slow,fast --samples 0
+	$(SIM) startup ota1_ac ota2_ac trim_dac power clock_phases comparator --corner tt,slow,fast --samples 0
+
+ota1-offset:
+	$(SIM) ota1_offset --corner tt --samples 30 --out build/ota1_offset
 
 test:
 	python3 -m pytest -q tests

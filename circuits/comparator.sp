@@ -11,6 +11,10 @@ xlatch_pl set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 xlatch_pr reset_b set_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprecharge_l set_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprecharge_r reset_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Left undriven in precharge, the input pair's drains creep up in subthreshold,
+* and the simulator then loses convergence at the next phase edge.
+xprecharge_left left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xprecharge_right right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SR LATCH
 * set_b falls when inp is above inn, so d rises. The gates on set_b and reset_b

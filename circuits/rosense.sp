@@ -19,6 +19,7 @@ xbs_n bs d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * WIRE LOADS
 * clock and reference nets run the length of both integrators
+xwire_clk clk vss cparasitic c=60f
 xwire_p1 p1 vss cparasitic c=60f
 xwire_p2 p2 vss cparasitic c=60f
 xwire_p1e p1e vss cparasitic c=40f

@@ -15,6 +15,12 @@ EDGE = 1e-9
 LEVELS = ["integrator1.sp", "integrator2.sp", "rosense.sp"]
 PROBES = ["v(clk)", "v(bs)", "v(xdut.ib1)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
 
+# One setting for every whole-modulator run. abstol and vntol are raised because
+# the kit's MOS model does not reach the default current tolerance at every
+# switching edge, and the run then stops on 'timestep too small'.
+SIMULATOR_OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5"
+MAXIMUM_STEP = "10n"
+
 # settling tolerances per clock over the last 16 clocks before a window
 TOLERANCE = {"bias": 2e-3, "cm1": 10e-3, "cm2": 10e-3}
 
@@ -71,12 +77,12 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
 
     lines.append("xdut vdd vss clk vinp vinn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 test bs rosense")
     lines.append("cpin bs vss 20f")
-    lines.append(".option method=gear reltol=1e-4")
+    lines.append(".option " + SIMULATOR_OPTIONS)
     lines += [".control", "set num_threads=1"]
     if temp is not None:
         lines.append(f"option temp={temp}")
     lines.append("save " + " ".join(PROBES) + " i(vref) i(vsupply)")
-    lines.append(f"tran 0.5n {stop:.6e} 0 2n")
+    lines.append(f"tran 0.5n {stop:.6e} 0 {MAXIMUM_STEP}")
     lines.append(f"meas tran vref_avg avg i(vref) from={measure_from:.6e} to={stop:.6e}")
     lines.append(f"meas tran supply_avg avg i(vsupply) from={measure_from:.6e} to={stop:.6e}")
     lines.append("set numdgt=15")

@@ -1,0 +1,220 @@
+ota2 loop gain in the phase-1 and phase-2 networks
+.option method=gear reltol=1e-4 itl1=1000
+
+* SECOND INTEGRATOR NETWORK
+* The integrator's capacitors and switches, with the switch gates held at the
+* analysed phase. The first integrator's outputs, which drive the sampling
+* gates, stand here as vcmo.
+.subckt network2 vdd sump sumn outp outn vcmi previous p1 p1_b p2 p2_b
+xci_p sumn outp cap_cmim w=25.8u l=25.8u
+xci_n sump outn cap_cmim w=25.8u l=25.8u
+xwire_sp sump 0 cparasitic c=10f
+xwire_sn sumn 0 cparasitic c=10f
+xsum_p topp p2 sumn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsum_n topn p2 sump 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcm_p topp p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcm_n topn p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcs_p topp bottomp cap_cmim w=18.2u l=18.2u
+xcs_n topn bottomn cap_cmim w=18.2u l=18.2u
+xcr_p topp 0 cap_cmim w=16.3u l=16.3u
+xcr_n topn 0 cap_cmim w=16.3u l=16.3u
+xwire_tp topp 0 cparasitic c=15f
+xwire_tn topn 0 cparasitic c=15f
+xsample_pn bottomp p1 previous 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsample_pp bottomp p1_b previous vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsample_nn bottomn p1 previous 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsample_np bottomn p1_b previous vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshort_n bottomp p2 bottomn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xshort_p bottomp p2_b bottomn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* comparator inputs, reset in phase 2 and holding in phase 1, and wire
+xinput_p left outp tail 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinput_n right outn tail 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwire_op outp 0 cparasitic c=20f
+xwire_on outn 0 cparasitic c=20f
+
+* bench-only DC paths for the nodes that a held phase leaves floating
+rbottom_p bottomp 0 1e9
+rbottom_n bottomn 0 1e9
+rleft left vdd 1e9
+rright right vdd 1e9
+rtail tail 0 1e9
+.ends network2
+
+* LOOPS UNDER TEST
+* Each loop is opened by a series voltage probe and a shunt current probe on the
+* amplifier's side (Middlebrook's double injection), which is exact for a
+* bilateral break. The differential loops run on the whole ota2, one per phase.
+* The common-mode loops run on its core and CMFB network instantiated apart, so
+* that the loop can be opened between them.
+* The summing nodes and the CMFB control have no DC path in the circuit, so each
+* gets a 1e12 H inductor, a short for gate current and open far below 1 Hz: the
+* summing nodes to vcmi, and the control to ib + vout_cm - vcmo through a 1 s
+* low-pass. That is the level at which the switched capacitors move no charge
+* from cycle to cycle, so the operating point is the one the switched circuit
+* settles to.
+vdd vdd 0 {vdd}
+
+* DIFFERENTIAL, PHASE 1 AND PHASE 2
+iib_1 ib_1 0 5u
+vcmi_1 vcmi_1 0 {0.2 * vdd}
+vcmo_1 vcmo_1 0 {vdd / 2}
+vsupply1 vdd vdd_1 0
+xota_1 vdd_1 0 xp_1 xn_1 outp_1 outn_1 ib_1 vcmo_1 vdd 0 0 vdd ota2
+xnet1 vdd yp_1 yn_1 outp_1 outn_1 vcmi_1 vcmo_1 vdd 0 0 vdd network2
+vdp_1 xp_1 yp_1 dc 0 ac 0
+vdn_1 xn_1 yn_1 dc 0 ac 0
+idp_1 0 xp_1 dc 0 ac 0
+idn_1 0 xn_1 dc 0 ac 0
+ldp_1 yp_1 vcmi_1 1e12
+ldn_1 yn_1 vcmi_1 1e12
+lcm_1 xota_1.feedback filter_1 1e12
+cfilter_1 filter_1 0 1
+rfilter_1 filter_1 settle_1 1e6
+ecm_1 settle_1 0 vol='v(ib_1) + (v(outp_1) + v(outn_1)) / 2 - v(vcmo_1)'
+
+iib_2 ib_2 0 5u
+vcmi_2 vcmi_2 0 {0.2 * vdd}
+vcmo_2 vcmo_2 0 {vdd / 2}
+vsupply2 vdd vdd_2 0
+xota_2 vdd_2 0 xp_2 xn_2 outp_2 outn_2 ib_2 vcmo_2 0 vdd vdd 0 ota2
+xnet2 vdd yp_2 yn_2 outp_2 outn_2 vcmi_2 vcmo_2 0 vdd vdd 0 network2
+vdp_2 xp_2 yp_2 dc 0 ac 0
+vdn_2 xn_2 yn_2 dc 0 ac 0
+idp_2 0 xp_2 dc 0 ac 0
+idn_2 0 xn_2 dc 0 ac 0
+ldp_2 yp_2 vcmi_2 1e12
+ldn_2 yn_2 vcmi_2 1e12
+lcm_2 xota_2.feedback filter_2 1e12
+cfilter_2 filter_2 0 1
+rfilter_2 filter_2 settle_2 1e6
+ecm_2 settle_2 0 vol='v(ib_2) + (v(outp_2) + v(outn_2)) / 2 - v(vcmo_2)'
+
+* COMMON MODE, PHASE 1 AND PHASE 2
+iib_3 ib_3 0 5u
+vcmi_3 vcmi_3 0 {0.2 * vdd}
+vcmo_3 vcmo_3 0 {vdd / 2}
+xcore3 vdd 0 inp_3 inn_3 outp_3 outn_3 ib_3 feedbackx_3 ota2_core
+xcmfb3 vdd outp_3 outn_3 vcmo_3 ib_3 feedbacky_3 0 vdd ota2_cmfb
+xnet3 vdd inp_3 inn_3 outp_3 outn_3 vcmi_3 vcmo_3 vdd 0 0 vdd network2
+vcm_3 feedbackx_3 feedbacky_3 dc 0 ac 0
+icm_3 0 feedbackx_3 dc 0 ac 0
+ldp_3 inp_3 vcmi_3 1e12
+ldn_3 inn_3 vcmi_3 1e12
+lcm_3 feedbackx_3 filter_3 1e12
+cfilter_3 filter_3 0 1
+rfilter_3 filter_3 settle_3 1e6
+ecm_3 settle_3 0 vol='v(ib_3) + (v(outp_3) + v(outn_3)) / 2 - v(vcmo_3)'
+
+iib_4 ib_4 0 5u
+vcmi_4 vcmi_4 0 {0.2 * vdd}
+vcmo_4 vcmo_4 0 {vdd / 2}
+xcore4 vdd 0 inp_4 inn_4 outp_4 outn_4 ib_4 feedbackx_4 ota2_core
+xcmfb4 vdd outp_4 outn_4 vcmo_4 ib_4 feedbacky_4 vdd 0 ota2_cmfb
+xnet4 vdd inp_4 inn_4 outp_4 outn_4 vcmi_4 vcmo_4 0 vdd vdd 0 network2
+vcm_4 feedbackx_4 feedbacky_4 dc 0 ac 0
+icm_4 0 feedbackx_4 dc 0 ac 0
+ldp_4 inp_4 vcmi_4 1e12
+ldn_4 inn_4 vcmi_4 1e12
+lcm_4 feedbackx_4 filter_4 1e12
+cfilter_4 filter_4 0 1
+rfilter_4 filter_4 settle_4 1e6
+ecm_4 settle_4 0 vol='v(ib_4) + (v(outp_4) + v(outn_4)) / 2 - v(vcmo_4)'
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let idd_ua = 1e6 * i(vsupply2)
+let vout_cm = (v(outp_2) + v(outn_2)) / 2
+let vout_diff_mv = 1e3 * (v(outp_2) - v(outn_2))
+let offset = abs(v(outp_1) + v(outn_1) - 2 * v(vcmo_1))
+let offset = max(offset, abs(v(outp_2) + v(outn_2) - 2 * v(vcmo_2)))
+let offset = max(offset, abs(v(outp_3) + v(outn_3) - 2 * v(vcmo_3)))
+let offset = max(offset, abs(v(outp_4) + v(outn_4) - 2 * v(vcmo_4)))
+let bias_ok = offset lt 0.1
+
+* DIFFERENTIAL INJECTION
+alter vdp_1 acmag=1
+alter vdn_1 acmag=-1
+alter vdp_2 acmag=1
+alter vdn_2 acmag=-1
+ac dec 20 1 10g
+alter vdp_1 acmag=0
+alter vdn_1 acmag=0
+alter vdp_2 acmag=0
+alter vdn_2 acmag=0
+alter idp_1 acmag=1
+alter idn_1 acmag=-1
+alter idp_2 acmag=1
+alter idn_2 acmag=-1
+ac dec 20 1 10g
+
+* COMMON-MODE INJECTION
+alter vcm_3 acmag=1
+alter vcm_4 acmag=1
+ac dec 20 1 10g
+alter vcm_3 acmag=0
+alter vcm_4 acmag=0
+alter icm_3 acmag=1
+alter icm_4 acmag=1
+ac dec 20 1 10g
+
+* LOOP GAINS
+* T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -vreturn / vforward from the
+* voltage probe and Ti = ireturn / iforward from the current probe.
+foreach phase 1 2
+  let tv = -(ac1.v(yp_$phase) - ac1.v(yn_$phase)) / (ac1.v(xp_$phase) - ac1.v(xn_$phase))
+  let ti = (ac2.i(vdp_$phase) - ac2.i(vdn_$phase)) / (2 - ac2.i(vdp_$phase) + ac2.i(vdn_$phase))
+  let loop$phase = (tv * ti - 1) / (tv + ti + 2)
+end
+foreach phase 3 4
+  let tv = -ac3.v(feedbacky_$phase) / ac3.v(feedbackx_$phase)
+  let ti = ac4.i(vcm_$phase) / (1 - ac4.i(vcm_$phase))
+  let loop$phase = (tv * ti - 1) / (tv + ti + 2)
+end
+let gain = (ac1.v(outp_2) - ac1.v(outn_2)) / (ac1.v(xp_2) - ac1.v(xn_2))
+
+* MARGINS
+* Each measure starts from a sentinel, so a failed one is caught and not read
+* as an earlier value.
+let found = 1
+foreach loop 1 2 3 4
+  let magnitude$loop = db(loop$loop)
+  let lead$loop = 180 + cph(loop$loop) * 180 / pi
+  let crossing$loop = -1
+  meas ac crossing$loop when magnitude$loop=0 fall=1
+  let found = found & (crossing$loop gt 0)
+end
+let measured = 0
+if found & op1.bias_ok
+  let margin1 = -999
+  let margin2 = -999
+  let margin3 = -999
+  let margin4 = -999
+  meas ac margin1 find lead1 at=$&crossing1
+  meas ac margin2 find lead2 at=$&crossing2
+  meas ac margin3 find lead3 at=$&crossing3
+  meas ac margin4 find lead4 at=$&crossing4
+  let measured = (margin1 gt -999) & (margin2 gt -999) & (margin3 gt -999) & (margin4 gt -999)
+end
+if found & op1.bias_ok & measured
+  let gain_db = db(gain[0])
+  let idd_ua = op1.idd_ua
+  let vout_cm = op1.vout_cm
+  let vout_diff_mv = op1.vout_diff_mv
+  let crossover_phase1_mhz = 1e-6 * crossing1
+  let crossover_phase2_mhz = 1e-6 * crossing2
+  let pm_phase1_deg = margin1
+  let pm_phase2_deg = margin2
+  let cm_pm_phase1_deg = margin3
+  let cm_pm_phase2_deg = margin4
+  print gain_db idd_ua vout_cm vout_diff_mv crossover_phase1_mhz crossover_phase2_mhz
+  print pm_phase1_deg pm_phase2_deg cm_pm_phase1_deg cm_pm_phase2_deg
+else
+  echo "Error: ota2_ac found no crossover, no margin or a wrong operating point"
+  print found op1.bias_ok op1.vout_cm
+end
+.endc
+.end

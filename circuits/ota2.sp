@@ -1,0 +1,52 @@
+.subckt ota2 vdd vss inp inn outp outn ib vcmo p1 p1_b p2 p2_b
+* The core and its CMFB are separate subcircuits, so that the AC bench can
+* open the common-mode loop between them.
+xcore vdd vss inp inn outp outn ib feedback ota2_core
+xcmfb vdd outp outn vcmo ib feedback p1_b p2_b ota2_cmfb
+.ends ota2
+
+.subckt ota2_core vdd vss inp inn outp outn ib control
+
+* BIAS
+xdiode ib ib vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um fingers, matched by every PMOS mirror
+xsink_bias nbias ib vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsink_diode nbias nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one sink finger, so the sinks carry three times its 2.5 uA
+xncasc_bias ncasc ib vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xncasc_diode ncasc ncasc vss vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak diode puts the fold nodes near 0.3 V
+xpcasc_bias pcasc nbias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpcasc_diode pcasc pcasc vdd vdd sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak diode leaves the sources about 0.25 V
+
+* INPUT PAIR
+xtail tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA
+xinput_p foldn inp tail tail sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xinput_n foldp inn tail tail sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* FOLDED CASCODE
+xsink_p foldp nbias vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 7.5 uA, long because their gds sets the gain
+xsink_n foldn nbias vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+xncasc_p outp ncasc foldp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xncasc_n outn ncasc foldn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcasc_p outp pcasc sourcep vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpcasc_n outn pcasc sourcen vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsource_p sourcep control vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA at the bias gate voltage, so the CMFB settles near its reference
+xsource_n sourcen control vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends ota2_core
+
+.subckt ota2_cmfb vdd outp outn vcmo ib control p1_b p2_b
+
+* SENSE CAPACITORS
+xsense_p outp control cap_cmim w=4.5u l=4.5u $ 30 fF
+xsense_n outn control cap_cmim w=4.5u l=4.5u
+
+* SWITCHED CAPACITORS
+* Charged to vcmo - ib in phase 2 and shared with the sense capacitors in
+* phase 1, so the control settles at ib + vout_cm - vcmo.
+xswitched_p topp bottom cap_cmim w=3.2u l=3.2u $ 15 fF
+xswitched_n topn bottom cap_cmim w=3.2u l=3.2u
+xout_p topp p1_b outp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ PMOS, since every switched node sits near vdd/2 or above
+xout_n topn p1_b outn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcontrol bottom p1_b control vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtarget_p topp p2_b vcmo vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtarget_n topn p2_b vcmo vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreference bottom p2_b ib vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends ota2_cmfb

@@ -1,0 +1,65 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. They worked concrete cases by hand and with an ideal discrete-time loop, and simulated no circuit. Each finding below was checked against the plan and the plan was fixed. No limit was eased.
+
+The table keeps the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so, and its part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - A run that opens its sinc3 window while the bias or the integrators are still leaving the rails. Ten stuck clocks at the head of the window move the output by about 67 µV, fifteen by about 208 µV.
+     - Every whole-modulator run opens with 64 clocks of start-up. rosense.settle refuses a window when the bias or either integrator's common mode still moves over the 16 clocks before it. Code 0 and code +32 share one run, with the trim pins stepped at a known clock.
+     - tests/test_settle.py (a ramp into the window and a slow start are refused), the dc and trim benches
+   * - 2
+     - high
+     - Drift of ota1's load-referred offset. With a constant-gm bias the pair's gm rises with temperature while the loads' does not, so a large offset from the sinks and sources changes by 5 to 10 % between 27 and 100 C.
+     - Large, long sinks and sources, a load-referred σ under 1 mV at the input and an untrimmed 3σ under 4 mV. The fallback grows the current sources, never the input pair alone.
+     - benches/ota1_offset.sp over 30 samples at 0, 27 and 100 C (`make ota1-offset`), and the offset_drift row
+   * - 3
+     - medium
+     - Stability shown in phase 2 only. In phase 1 ota1 sees only Ci1 at its input and C2s at its output, so its feedback factor rises from about 0.39 to about 0.9 and the loop crosses near eight times higher.
+     - ota1_ac and ota2_ac compute the differential and common-mode loop gain in both phase networks and print the lower margin of each.
+     - ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm, and tests/test_margin.py with unequal margins in both orders
+   * - 4
+     - medium
+     - The CPU time of the whole-modulator rows was under-estimated, since it grows with the device count and the start-up allowances.
+     - At most 250 MOS, four toggling trim-DAC switches a side, the trim and drift rows on one bench, few saved nodes and one set of simulator settings for every whole-modulator run. The CPU seconds per clock and the CI time are measured and recorded.
+     - the README's simulation cost section
+   * - 5
+     - medium
+     - Rounding of the trim code with a step measured from two noisy outputs. At 5.94 mV of offset, errors of ±30 µV round the code the wrong way and the residual reads 212 µV.
+     - After verifying, the procedure tries the neighbouring code once when the residual exceeds 0.6 of the step, and keeps the better code.
+     - tests/test_trim.py (known offset and step, rounding both ways, clipping at ±63, the neighbour in both orders), offset_trimmed
+   * - 9
+     - low
+     - A reference load that depends on the bitstream. A DAC bottom plate that ends phase 2 at vref draws nothing in the next cycle, so the reference current changes with the input.
+     - Every 1-bit DAC bottom plate returns to vss in the gap after phase 2, so each side draws one Cr1·vref per clock.
+     - dc.vref_ua at −45, 0 and +45 mV
+   * - 13
+     - medium
+     - error_mv as a signed difference with only an upper limit. With bs stuck at 0 every error is negative and both function rows pass with a dead modulator.
+     - error_mv is a magnitude. model_diff_uv will be one too.
+     - tests/test_dc.py (errors of both signs, a stuck output at each rail)
+   * - 14
+     - medium
+     - Measuring the trim DAC bit by bit misses the step at the sign change, where a fixed coupling from the toggled node adds +δ for positive codes and −δ for negative ones.
+     - The trim_dac bench measures every complete code from −63 to +63, so the steps from −1 to 0 and from 0 to +1 enter step_uv and min_step_uv.
+     - trim_step and trim_monotonic on the schematic, tests/test_trim_dac.py; on the extracted core once integrator1 is drawn
+
+Findings covered later
+----------------------
+
+These findings bear on parts not built yet. Their rule is part of each part's description, and each part stands in signoff/pending.
+
+- Finding 6 (trim-DAC INL from layout) and finding 7 (the planted layout fault, one MSB unit wired to bit 4's node) land with the drawn integrator1.
+- Finding 8 (ota1's gain as a function of its output in the model), finding 11 (ota1's thermal noise folded over (π/2)·β·GBW) and finding 12 (ota1's flicker noise, fitted from .noise and added to the model as a seeded coloured sequence, never folded away) land with the real-number model and its dr bench.
+- Finding 10 (the schematic figure of offset_trimmed once integrator1 is drawn) lands with the layout, as a recorded `signoff sim --schematic` run.

@@ -21,3 +21,4 @@ The last column comes from a scratch copy of the clock_phases bench (p1 or p1e c
 - **Hysteresis from the SR latch load.** With 2 µm NAND input gates on set_b and reset_b, the first bench run at tt gave the wrong decision on every clock at ±0.5 mV and the right one at ±1 mV. The NAND input gate capacitance depends on the state held in d and d_b (a PMOS with its drain at vdd or at vss, a stack node tied to an output or floating), so the two StrongARM outputs see unequal loads while they fall together, before regeneration. Moving the StrongARM-driven NMOS to the grounded end of each stack only reversed the sign of the error. We made the four gates on set_b and reset_b minimum size (0.15 µm) and kept the 2 µm feedback devices that drive the load. The latch then resolves ±0.1 mV at all five corners above.
 - **Precharge of the input drains.** We tried precharging the input pair's drains to vdd (two more PMOS). With the small NAND gates it made no difference at ±0.1 mV, so it was left out.
 - **Simulator resolution.** At reltol=1e-4, the project's setting, decisions at ±0.1 to ±0.5 mV came out wrong on one or two of seven clocks, with no pattern, and came out right at reltol=1e-6. The testbench therefore sets reltol=1e-6. In the whole modulator at reltol=1e-4 this error acts like a few tenths of a millivolt of comparator noise, which the loop shapes like quantization noise.
+- **Lost convergence in the whole modulator.** The first whole-modulator runs at tt stopped on 'timestep too small' a few clocks after start-up, always within a few nanoseconds of a phase edge. With the comparator replaced by ideal d and d_b sources the same deck ran on, and with the input pair's drains precharged to vdd it ran on too. Without precharge those drains are left to creep up through the latch NMOS in subthreshold, and that slow, high-impedance node is where the Newton iteration failed. We added two 0.5 µm precharge PMOS on the drains, which also clears any memory of the last decision there.
