@@ -6,6 +6,8 @@ modulator supply power after start-up
 .csparam tstart = {tramp + allowance * period}
 .csparam tstop = {tramp + clocks * period}
 .csparam supply = {vdd}
+* same settings as rosense/modulator.py
+.option method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5
 .include $ROOT/circuits/integrator1.sp
 .include $ROOT/circuits/integrator2.sp
 .include $ROOT/circuits/rosense.sp
@@ -38,7 +40,7 @@ cpin bs 0 20f
 .control
 set num_threads=1
 save i(vsupply)
-tran 0.5n $&tstop 0 2n
+tran 0.5n $&tstop 0 10n
 meas tran supply_avg avg i(vsupply) from=$&tstart to=$&tstop
 let power_uw = -1e6 * supply * supply_avg
 print power_uw

@@ -1,0 +1,87 @@
+# rosense
+
+rosense is an analog front end on IHP SG13G2 that digitizes the drop across a core rail's low-side sense resistor. It is a second-order, single-bit, switched-capacitor delta-sigma modulator clocked at 3.072 MHz from the 1.2 V core supply (1.08 to 1.32 V, 0 to 100 C), for a full scale of ±50 mV differential at an input common mode of 0 to 0.1 V. A signed 7-bit trim DAC cancels the offset at production test, and a sinc3 decimator by 64 gives 48 kS/s.
+
+Both DACs take their charge from one 0.1 V reference. A reference capacitor is charged to vref in one phase and to vss in the other, and the order of the two phases on its reference sampling switches sets the sign of its charge. The comparator's decision picks the order for the 1-bit DAC every clock, and the trim sign bit picks it for the trim DAC. Every 1-bit DAC bottom plate returns to vss in the gap after phase 2, so the reference draws the same charge every clock whatever the bitstream.
+
+## Block diagram
+
+```
+ vinp ─┐  test                    vref (0.1 V)
+ vinn ─┤   │          ┌───────────────┬───────────────┐
+       ▼   ▼          ▼               ▼               │
+   ┌─────────────────────────┐   ┌───────────────┐    │
+   │ integrator1             │   │ integrator2   │    │
+   │ sampling network, Cs    │   │ C2s, C2r, Ci2 │    │
+   │ 1-bit DAC Cr1           ├──►│ ota2 + cmfb   ├──► comparator ──► bs
+   │ trim_dac (7 bit)  ◄─trim│   └───────────────┘    ▲   (StrongARM + SR latch)
+   │ ota1 + SC cmfb, Ci1     │           ▲            │
+   └─────────────────────────┘           │            │ d, d_b
+          ▲            ▲                 │            │
+          │ phases     │ dac phases A, B, gap ── clock_phases ◄── clk (3.072 MHz)
+          │            │
+        bias (beta multiplier, start-up, vcmi, vcmo, bias currents)
+
+ bs ──► sinc3 (decimate by 64) ──► dout[19:0], valid (48 kS/s)      not built yet
+```
+
+## Results
+
+Every figure below comes from the schematic, run with `signoff sim signoff/rosense.toml BENCH --corner tt,slow,fast` (`make blocks` runs the same benches). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). No figure comes from an extracted layout or from the model yet.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| ota1_pm (lower of both phase networks) | ≥ 60 deg | 85.0 | 71.6 | 78.6 | met |
+| ota1_gain | ≥ 50 dB at slow | 57.2 | 57.1 | 55.8 | met |
+| ota1_cm_pm | ≥ 45 deg | 91.2 | 92.2 | 90.8 | met |
+| ota2_pm | ≥ 60 deg | 71.0 | 70.6 | 69.9 | met |
+| ota2_cm_pm | ≥ 45 deg | 85.2 | 87.3 | 85.9 | met |
+| bias_startup | ≤ 10 µs | 0.12 | 0.18 | 0 | met |
+| function_typ, function | ≤ 2.5 mV | | | | not met: the whole-modulator transient stops before its window |
+| power | ≤ 600 µW | | | | not met: the same |
+| offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | not met: the same |
+| trim_step, trim_monotonic, trim_range | ≤ 200 µV, ≥ 0, ≥ 10 mV | | | | see signoff/pending |
+| dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
+| sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
+
+The whole modulator (217 MOS) does not yet complete a run. doc/modulator_notes.md records the runs that stop on 'timestep too small' and what was tried. signoff/pending lists every row and part that is not met or not built, with its reason.
+
+## Simulation cost
+
+Before the runs stopped, 40 clocks of the whole modulator at tt took 2.45 CPU seconds a clock with about 540 time points a clock (gear, reltol 1e-4, maximum step 2 ns), and 1.76 s a clock with about 300 points at the settings now in rosense/modulator.py. These are scratch runs of the power deck on one thread. The plan needs about 1 s a clock for the locked rows to fit in CI. The time of a whole CI run is given by CI's own log, since the whole-modulator runs now stop early and do not stand for the finished design.
+
+## Tools
+
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this machine. `signoff` judges the benches against the locked limits in signoff/rosense.limits.toml. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending.
+
+## Use
+
+On a fresh machine with the tools above:
+
+```
+python3 -m pip install -r requirements.txt
+make typ && make test
+```
+
+| target | does |
+|---|---|
+| `make typ` | the whole modulator at tt at −45, −20, 0, +20 and +45 mV, printing each sinc3-weighted output |
+| `make corners` | the same at slow and fast with the four-sample mismatch set |
+| `make trim SEED=4` | the production trim procedure on mismatch sample 4 |
+| `make blocks` | the block benches at tt, slow and fast |
+| `make ota1-offset` | ota1's offset and its change from 27 to 0 and 100 C over 30 mismatch samples |
+| `make test` | the product code's tests (pytest) |
+| `make signoff` | `signoff run` on every configuration |
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| circuits/ | one subcircuit a file: bias, clock_phases, ota1, ota2, trim_dac, comparator, integrator1, integrator2, rosense |
+| benches/ | plain ngspice decks |
+| rosense/ | product code: sinc3 weighting, trim procedure, settling check, worst-phase choice, the whole-modulator runs |
+| tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review table and design notes |
