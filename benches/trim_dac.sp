@@ -1,0 +1,172 @@
+trim dac codes -63 to +63 on the first integrator
+.param period=325.52n
+.param tclk=1.5u
+.param tpin=30n
+.param tstrobe=130n
+.param vcm_in=0.05
+.param vcal=5m
+.param calibrate=64
+.param sweep=76
+.param last=396
+.option method=gear reltol=1e-4
+.option xtrtol=7
+.csparam tstep = {period/16}
+.csparam tstop = {tclk + last*period + tstrobe + 20n}
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref ref_source 0 {vref}
+rref ref_source vref 50
+
+* PADS
+* Each analog pin carries its pad and wire. Without it vref is a node of a few fF
+* behind 50 ohm, and the reference switches closing on it stopped runs at slow
+* and fast with 'timestep too small'.
+xpad_ref vref 0 cparasitic c=1p
+xpad_inp vinp 0 cparasitic c=1p
+xpad_inn vinn 0 cparasitic c=1p
+
+* CLOCK
+vclk clk_level 0 pulse(0 1 {tclk} 1n 1n {period/2-1n} {period})
+bclk clk_source 0 v = v(vdd) * v(clk_level)
+rclk clk_source clk 50
+
+* SCHEDULE
+* Clocks 0 to 63 start the bias and the integrator with every clock steered.
+* Clocks 64 to 75 calibrate with test low, +5 mV then -5 mV, each as two
+* steering clocks that each precede a pair. From clock 76 every five clocks are
+* a steering clock and a pair at code +m, then a pair at code -m, for m from 0
+* to 63. Pins and inputs change early in phase 1 with the top plates at vcmi.
+vtest test_level 0 pwl(0 0 1u 1 {tclk+calibrate*period+tpin} 1 {tclk+calibrate*period+tpin+1n} 0
++ {tclk+sweep*period+tpin} 0 {tclk+sweep*period+tpin+1n} 1)
+btest test_source 0 v = v(vdd) * v(test_level)
+rtest test_source test 50
+vinp inp_source 0 pwl(0 {vcm_in} {tclk+calibrate*period+tpin} {vcm_in}
++ {tclk+calibrate*period+tpin+1n} {vcm_in+vcal/2} {tclk+(calibrate+6)*period+tpin} {vcm_in+vcal/2}
++ {tclk+(calibrate+6)*period+tpin+1n} {vcm_in-vcal/2} {tclk+sweep*period+tpin} {vcm_in-vcal/2}
++ {tclk+sweep*period+tpin+1n} {vcm_in})
+rinp inp_source vinp 50
+vinn inn_source 0 pwl(0 {vcm_in} {tclk+calibrate*period+tpin} {vcm_in}
++ {tclk+calibrate*period+tpin+1n} {vcm_in-vcal/2} {tclk+(calibrate+6)*period+tpin} {vcm_in-vcal/2}
++ {tclk+(calibrate+6)*period+tpin+1n} {vcm_in+vcal/2} {tclk+sweep*period+tpin} {vcm_in+vcal/2}
++ {tclk+sweep*period+tpin+1n} {vcm_in})
+rinn inn_source vinn 50
+
+* TRIM PINS
+* The magnitude counts units of five clocks, so bit b is a pulse of period 10 * 2^b clocks.
+vbit0 bit0_level 0 pulse(0 1 {tclk+(sweep+5)*period+tpin} 1n 1n {5*period-1n} {10*period})
+vbit1 bit1_level 0 pulse(0 1 {tclk+(sweep+10)*period+tpin} 1n 1n {10*period-1n} {20*period})
+vbit2 bit2_level 0 pulse(0 1 {tclk+(sweep+20)*period+tpin} 1n 1n {20*period-1n} {40*period})
+vbit3 bit3_level 0 pulse(0 1 {tclk+(sweep+40)*period+tpin} 1n 1n {40*period-1n} {80*period})
+vbit4 bit4_level 0 pulse(0 1 {tclk+(sweep+80)*period+tpin} 1n 1n {80*period-1n} {160*period})
+vbit5 bit5_level 0 pulse(0 1 {tclk+(sweep+160)*period+tpin} 1n 1n {160*period-1n} {320*period})
+vsign sign_level 0 pulse(0 1 {tclk+(sweep+8)*period+tpin} 1n 1n {2*period-1n} {5*period})
+btrim0 trim0_source 0 v = v(vdd) * v(bit0_level)
+btrim1 trim1_source 0 v = v(vdd) * v(bit1_level)
+btrim2 trim2_source 0 v = v(vdd) * v(bit2_level)
+btrim3 trim3_source 0 v = v(vdd) * v(bit3_level)
+btrim4 trim4_source 0 v = v(vdd) * v(bit4_level)
+btrim5 trim5_source 0 v = v(vdd) * v(bit5_level)
+btrim6 trim6_source 0 v = v(vdd) * v(sign_level)
+rtrim0 trim0_source trim0 50
+rtrim1 trim1_source trim1 50
+rtrim2 trim2_source trim2 50
+rtrim3 trim3_source trim3 50
+rtrim4 trim4_source trim4 50
+rtrim5 trim5_source trim5 50
+rtrim6 trim6_source trim6 50
+
+* STEERING COMPARATOR
+* The pair flag marks the second clock of a pair, which takes the opposite d of
+* the first, so the 1-bit DAC's charge cancels over the pair. Every other clock
+* takes d from the sign of v1 at the rising clock edge, as the comparator would,
+* which holds v1 near zero against the untrimmed offset. The flag changes three
+* quarters into a clock, away from the edge and the strobe.
+vpair_cal pair_cal 0 pwl(0 0
++ {tclk+(calibrate+1.75)*period} 0 {tclk+(calibrate+1.75)*period+1n} 1
++ {tclk+(calibrate+2.75)*period} 1 {tclk+(calibrate+2.75)*period+1n} 0
++ {tclk+(calibrate+4.75)*period} 0 {tclk+(calibrate+4.75)*period+1n} 1
++ {tclk+(calibrate+5.75)*period} 1 {tclk+(calibrate+5.75)*period+1n} 0
++ {tclk+(calibrate+7.75)*period} 0 {tclk+(calibrate+7.75)*period+1n} 1
++ {tclk+(calibrate+8.75)*period} 1 {tclk+(calibrate+8.75)*period+1n} 0
++ {tclk+(calibrate+10.75)*period} 0 {tclk+(calibrate+10.75)*period+1n} 1
++ {tclk+(calibrate+11.75)*period} 1 {tclk+(calibrate+11.75)*period+1n} 0)
+vpair_plus pair_plus 0 pulse(0 1 {tclk+(sweep+1.75)*period} 1n 1n {period-1n} {5*period})
+vpair_minus pair_minus 0 pulse(0 1 {tclk+(sweep+3.75)*period} 1n 1n {period-1n} {5*period})
+bpair pair 0 v = v(pair_cal) + v(pair_plus) + v(pair_minus)
+* The comparator looks at v1 only in a window around the rising clock edge, where
+* v1 has settled, so its zero crossings in the phase-2 transient raise no events.
+vwindow window 0 pulse(0 1 {tclk-40n} 1n 1n {58n} {period})
+babove above 0 v = v(window) * (0.5 + 0.5 * tanh((v(v1p) - v(v1n)) / 1m))
+.model level_digital adc_bridge(in_low=0.5 in_high=0.5)
+.model clock_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model digital_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+.model flop d_dff(clk_delay=5n ic=0)
+.model gate_and d_and
+.model gate_or d_or
+.model gate_not d_inverter
+aclk [clk] [clk_digital] clock_digital
+alevels [above pair] [above_digital pair_digital] level_digital
+anot pair_digital single_digital gate_not
+akeep [pair_digital d_b_digital] keep_digital gate_and
+asteer [single_digital above_digital] steer_digital gate_and
+anext [keep_digital steer_digital] next_digital gate_or
+aflop next_digital clk_digital null null d_digital d_b_digital flop
+adac [d_digital d_b_digital] [d_level d_b_level] digital_level
+bd d_source 0 v = v(vdd) * v(d_level)
+bd_b d_b_source 0 v = v(vdd) * v(d_b_level)
+rd d_source d 50
+rd_b d_b_source d_b 50
+
+* SAMPLING STROBE
+* falls late in phase 1, where v1 and the pins are settled
+vstrobe strobe 0 pulse(1 0 {tclk+tstrobe} 1n 1n {period/2} {period})
+
+* DEVICE UNDER TEST
+xbias vdd 0 ib1 ib2 vcmi vcmo bias
+xphases vdd 0 clk d d_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dac_a dac_b gap clock_phases
+xint vdd 0 vinp vinn vref test trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ p1 p1_b p1e p2 p2_b p2e dac_a dac_b gap ib1 vcmi vcmo v1p v1n integrator1
+.include $ROOT/circuits/integrator1.sp
+
+* SECOND BIAS OUTPUT
+* diode-connected PMOS in place of the second OTA's bias input
+xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SECOND INTEGRATOR SAMPLING NETWORK
+* The next stage's input, as drawn in integrator2, with its summing nodes held
+* at vcmi where the second OTA would hold them.
+xload_pn load_bottomp p1 v1p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_pp load_bottomp p1_b v1p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_nn load_bottomn p1 v1n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_np load_bottomn p1_b v1n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_short_n load_bottomp p2 load_bottomn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_short_p load_bottomp p2_b load_bottomn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_cs_p load_topp load_bottomp cap_cmim w=18.2u l=18.2u
+xload_cs_n load_topn load_bottomn cap_cmim w=18.2u l=18.2u
+xload_cm_p load_topp p1e vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_cm_n load_topn p1e vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_sum_p load_topp p2e vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_sum_n load_topn p2e vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_wire_p load_topp 0 cparasitic c=15f
+xload_wire_n load_topn 0 cparasitic c=15f
+xload_v1p v1p 0 cparasitic c=40f
+xload_v1n v1n 0 cparasitic c=40f
+
+.control
+set num_threads=1
+save v(strobe) v(vdd) v(v1p) v(v1n) v(xint.sump) v(xint.sumn) v(d) v(pair)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(test) v(vinp) v(vinn)
+tran $&tstep $&tstop 0 2n
+
+* Only the levels late in phase 1 are read, so a grid of 16 points a clock keeps the file small.
+linearize
+let v1 = v(v1p) - v(v1n)
+let summing = v(xint.sumn) - v(xint.sump)
+let cm = (v(v1p) + v(v1n)) / 2
+let vin = v(vinp) - v(vinn)
+set numdgt=15
+wrdata trim_dac.txt v(strobe) v(vdd) v1 summing cm v(d) v(pair)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(test) vin
+.endc
+.end
