@@ -40,7 +40,7 @@ Every figure below comes from the schematic, run with `signoff sim signoff/rosen
 | function_typ, function | ≤ 2.5 mV | | | | not met: the whole-modulator transient stops before its window |
 | power | ≤ 600 µW | | | | not met: the same |
 | offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | not met: the same |
-| trim_step, trim_monotonic, trim_range | ≤ 200 µV, ≥ 0, ≥ 10 mV | | | | see signoff/pending |
+| trim_step, trim_monotonic, trim_range (integrator1 alone) | ≤ 200 µV, ≥ 0, ≥ 10 mV | 172.9, 170.4, 10.81 | | | not met at slow: the run stops on 'timestep too small' |
 | dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
 | sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
 
