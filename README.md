@@ -40,7 +40,7 @@ Every figure below comes from the schematic, run with `signoff sim signoff/rosen
 | function_typ, function | ≤ 2.5 mV | | | | not met: the whole-modulator transient stops before its window |
 | power | ≤ 600 µW | | | | not met: the same |
 | offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | not met: the same |
-| trim_step, trim_monotonic, trim_range (integrator1 alone) | ≤ 200 µV, ≥ 0, ≥ 10 mV | 172.9, 170.4, 10.81 | | | not met at slow: the run stops on 'timestep too small' |
+| trim_step, trim_monotonic, trim_range (integrator1 alone) | ≤ 200 µV, ≥ 0, ≥ 10 mV | 172.9, 170.4, 10.81 | | | not met at slow and fast: half of the 12 runs stop on 'timestep too small' |
 | dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
 | sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
 
@@ -48,7 +48,7 @@ The whole modulator (217 MOS) does not yet complete a run. doc/modulator_notes.m
 
 ## Simulation cost
 
-Before the runs stopped, 40 clocks of the whole modulator at tt took 2.45 CPU seconds a clock with about 540 time points a clock (gear, reltol 1e-4, maximum step 2 ns), and 1.76 s a clock with about 300 points at the settings now in rosense/modulator.py. These are scratch runs of the power deck on one thread. The plan needs about 1 s a clock for the locked rows to fit in CI. The time of a whole CI run is given by CI's own log, since the whole-modulator runs now stop early and do not stand for the finished design.
+Before the runs stopped, 40 clocks of the whole modulator at tt took 2.45 CPU seconds a clock with about 540 time points a clock (gear, reltol 1e-4, maximum step 2 ns), and 1.76 s a clock with about 300 points at the settings now in rosense/modulator.py. These are scratch runs of the power deck on one thread. The plan needs about 1 s a clock for the locked rows to fit in CI. A whole run of .ci/run in a fresh clone took 41 minutes on 8 cores, 34 of them in the spec check. That time does not stand for the finished design, because every whole-modulator run now stops within its first 150 clocks.
 
 ## Tools
 
