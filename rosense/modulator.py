@@ -15,9 +15,9 @@ EDGE = 1e-9
 LEVELS = ["integrator1.sp", "integrator2.sp", "rosense.sp"]
 PROBES = ["v(clk)", "v(bs)", "v(xdut.ib1)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
 
-# One setting for every whole-modulator run. abstol and vntol are raised because
-# the kit's MOS model does not reach the default current tolerance at every
-# switching edge, and the run then stops on 'timestep too small'.
+# One setting for every whole-modulator run, the cheapest of those tried. Runs
+# still stop on 'timestep too small' with it and with every other setting tried,
+# as doc/modulator_notes.md records.
 SIMULATOR_OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5"
 MAXIMUM_STEP = "10n"
 
