@@ -40,7 +40,7 @@ cpin bs 0 20f
 .control
 set num_threads=1
 save i(vsupply)
-tran 0.5n $&tstop 0 10n
+tran 0.5n $&tstop 0 0.5n
 meas tran supply_avg avg i(vsupply) from=$&tstart to=$&tstop
 let power_uw = -1e6 * supply * supply_avg
 print power_uw

@@ -157,7 +157,8 @@ xload_v1n v1n 0 cparasitic c=40f
 set num_threads=1
 save v(strobe) v(vdd) v(v1p) v(v1n) v(xint.sump) v(xint.sumn) v(d) v(pair)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(test) v(vinp) v(vinn)
-tran $&tstep $&tstop 0 2n
+* A longer maximum step lets a Newton step diverge at a delayed phase edge (doc/modulator_notes.md).
+tran $&tstep $&tstop 0 0.5n
 
 * Only the levels late in phase 1 are read, so a grid of 16 points a clock keeps the file small.
 linearize

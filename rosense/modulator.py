@@ -15,11 +15,12 @@ EDGE = 1e-9
 LEVELS = ["integrator1.sp", "integrator2.sp", "rosense.sp"]
 PROBES = ["v(clk)", "v(bs)", "v(xdut.ib1)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
 
-# One setting for every whole-modulator run, the cheapest of those tried. Runs
-# still stop on 'timestep too small' with it and with every other setting tried,
-# as doc/modulator_notes.md records.
+# One setting for every whole-modulator run. The kit's MOS model has no voltage
+# limiting, and ngspice restarts a failed time step from the failed Newton iterate,
+# so a step that is too long when a delayed phase edge starts ends the run. The
+# 0.5 ns maximum step is the longest that kept every run going (doc/modulator_notes.md).
 SIMULATOR_OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5"
-MAXIMUM_STEP = "10n"
+MAXIMUM_STEP = "0.5n"
 
 # settling tolerances per clock over the last 16 clocks before a window
 TOLERANCE = {"bias": 2e-3, "cm1": 10e-3, "cm2": 10e-3}

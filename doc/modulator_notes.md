@@ -1,24 +1,43 @@
 # Whole-modulator notes
 
-## Runs that stop on 'timestep too small'
+## Runs that stopped on 'timestep too small'
 
-The whole modulator on transistors does not yet complete a dc run at tt. Every run stops on 'timestep too small' after between 4 and 51 µs, that is between 6 and 150 clocks after start-up, so no window is measured and the rows that need the whole modulator stay in signoff/pending. ngspice names the clk pin or the vinp pin as the node in trouble, but these are only the first nodes in its list that fail the convergence test.
+Until the maximum step was cut to 0.5 ns, every whole-modulator transient stopped on 'timestep too small' between 4 and 80 µs, that is between 6 and 240 clocks after start-up, so no window was measured. ngspice named the clk pin or the vinp pin as the node in trouble. These are only the first nodes in its list that are not set by a source, and with `set ngdebug` the log shows why it picks them: every node of the circuit is NaN.
 
-We ran the dc deck at vin = +20 mV, tt, as scratch copies, and changed one thing at a time.
+### Cause
+
+We trapped the first invalid floating-point operation of a failing run (a small preloaded library that enables the invalid-operation trap and prints the terminal voltages of the device being evaluated). The NaN comes from inside the kit's PSP model at a Newton iterate where node voltages have reached 10⁶ to 10⁷ V. The iterate got there in the first attempt at a new time point. A step of 1 to 4 ns had just been taken across the start of a delayed phase edge, for example the rise of p2 after the non-overlap delay, or the fall of p1 after the early lead, and the linearised MOS currents drove a small node far past the rails, say p2e_b to −3.6 V or p1 to −3 V. From there the iteration wandered through forward-biased junctions for its 100 iterations.
+
+Two properties of the simulator turn that one bad attempt into the end of the run.
+
+1. The kit's PSP model is an OSDI module with no voltage limiting, so nothing holds a Newton step to a sensible range, as the built-in MOS models do.
+2. On a failed attempt ngspice cuts the step by 8 and tries again, but an OSDI device starts that retry from the last failed iterate, not from the last accepted point. Once an iterate holds a NaN, every retry down to a 10⁻²⁰ s step sees the same NaN.
+
+So the runs stop wherever the step control lets a long step run into a fast edge. The step control can't see such an edge coming, since it follows a slow delay ramp that has nothing to truncate. This is why the failure time moved with every change we made, including the earlier fixes below, which were real faults but not this one.
+
+### What was run
+
+We ran the dc deck at tt as scratch copies and changed one thing at a time. Runs of 320 clocks reach the end of the dc window.
 
 | change | result |
 |---|---|
-| gear, reltol 1e-4, maximum step 2 ns (as first set) | stops at 4.1 µs |
-| the same with itl4 = 40 or 100, or reltol 3e-4 with abstol 1e-10 and vntol 1e-5 | stops at the same 4.1 µs, so the failure is set by the circuit's state, not by the step history |
-| comparator replaced by ideal d and d_b sources | runs past 8 µs, stops at 11 µs |
-| comparator input pair's drains precharged (now in circuits/comparator.sp) | runs past 8 µs on the first deck |
-| the phase generator's four rppd delay resistors replaced by ideal resistors | runs 30 µs, where the kit's resistor model had warned of exceeding its vmax on exactly those four |
-| those resistors replaced by long-channel inverters (now in circuits/clock_phases.sp) | no model warning is left, the run stops at 23 to 51 µs depending on the settings |
-| gmin 1e-10, itl4 100, rshunt 1e10 or 1e12, KLU, trapezoidal integration | stops between 4.6 and 25 µs |
-| the phase generator's cmim delay capacitors replaced by ideal capacitors | stops at 7.2 µs |
+| gear, reltol 1e-4, maximum step 2 ns (first setting) | stops at 4.1 µs |
+| itl4 of 3 to 100, or other reltol, abstol, gmin, rshunt, KLU or trapezoidal settings | stops between 4 and 33 µs. ngspice iterates at least 100 times per attempt whatever itl4 says |
+| the comparator input pair's drains precharged (now in circuits/comparator.sp) | a real fault, fixed; the run still stops |
+| the phase generator's rppd delays replaced by long-channel inverters (now in circuits/clock_phases.sp) | the kit's resistor model warned of its vmax on them; fixed, the run still stops |
+| maximum step 2 ns, then 1 ns | stops at 9.0 and 11.3 µs |
+| 40 fF added to nine fast nodes of the phase generator, 10 ns maximum step | 3 of 4 runs reach 320 clocks |
+| 100 fF on those nodes, 10 ns maximum step | 2 of 3 runs reach 320 clocks, and two runs of 150 clocks finish |
+| 100 fF on those nodes and a 1 ns maximum step | 1 of 1 runs reaches 320 clocks, 2.3 CPU s a clock |
+| maximum step 0.7 ns | 1 of 1 runs reaches 320 clocks, 2.7 CPU s a clock |
+| maximum step 0.5 ns, reltol 1e-3 | 1 of 2 runs reaches 320 clocks |
+| maximum step 0.5 ns, reltol 3e-4 (now in rosense/modulator.py) | 3 of 3 runs at +20, +45 and −45 mV reach 320 clocks, 3.0 to 3.2 CPU s a clock |
+| the same through `signoff sim` | at tt +45 and −20 mV and at slow −45, −20 and 0 mV the runs reach their window; at fast −45 mV the run stops at 54 µs |
 
-In the last runs the failure came just as a slowly charged delay node of the phase generator crossed the threshold of the inverter it drives, once after phase 1 fell and once after clk rose. The cause is not found yet. The next steps are a phase generator whose delays come from inverter chains with no slow node, and a bisection of the remaining blocks with the phase generator held fixed.
+The runs that reached the window decode to 19.921 mV at +20 mV, 44.812 mV at +45 mV and −44.823 mV at −45 mV from the schematic at tt, which is within 0.2 mV of the input.
+
+We kept the phase generator as it is and set the 0.5 ns maximum step for every whole-modulator deck, the power deck and the trim_dac deck. The added capacitance also helped, but it changes the phase timing, and it did not stop the failures with the long step on its own. The fast corner has the fastest edges and still fails with the short step, so the fix is not complete. The next step is to slow the phase generator's internal edges where they are faster than the phase outputs need, which both measures above point to, and to check the phase timing again on its own bench.
 
 ## Simulation cost
 
-Before the failures above, 40 clocks of the power deck at tt (gear, reltol 1e-4, maximum step 2 ns) took 98 CPU seconds, or 2.45 s a clock, with about 540 time points a clock. At reltol 3e-4 with abstol 1e-10, vntol 1e-5 and a 10 ns maximum step, 60 clocks took 106 s, or 1.76 s a clock, with about 300 points. Most points fall in the first 5 ns after each clk edge and after each phase edge, where the phase generator's sequential stages switch one after another. The phase generator alone takes about 450 points a clock. Each point costs about 5 ms at 217 MOS. These figures include the start-up clocks. The CI estimate of the plan needs about 1 s a clock, so the cost also remains open.
+With the 0.5 ns maximum step a whole-modulator clock takes about 850 time points and 2,650 Newton iterations, at about 1.2 ms an iteration with 217 MOS, so 3.0 to 3.2 CPU s a clock. That is twice the 1.5 s that the locked rows need to fit CI, so the trim runs of about 2,200 clocks each can't finish in their bench's time, and the cost stays open. The levers left are fewer sequential stages in the phase generator, whose delayed edges set where a long step is unsafe, and a time-varying maximum step that is short only near the phase edges. ngspice has no such setting, and the breakpoints that would give one cost about as much as the short step.
