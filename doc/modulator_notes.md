@@ -32,7 +32,7 @@ We ran the dc deck at tt as scratch copies and changed one thing at a time. Runs
 | maximum step 0.7 ns | 1 of 1 runs reaches 320 clocks, 2.7 CPU s a clock |
 | maximum step 0.5 ns, reltol 1e-3 | 1 of 2 runs reaches 320 clocks |
 | maximum step 0.5 ns, reltol 3e-4 (now in rosense/modulator.py) | 3 of 3 runs at +20, +45 and −45 mV reach 320 clocks, 3.0 to 3.2 CPU s a clock |
-| the same through `signoff sim` | at tt +45 and −20 mV and at slow −45, −20 and 0 mV the runs reach their window; at fast −45 mV the run stops at 54 µs |
+| the same through `signoff sim` | at tt +45, 0 and −20 mV and at slow −45, −20 and 0 mV the runs reach their window; at fast −45 mV the run stops at 54 µs |
 
 The runs that reached the window decode to 19.921 mV at +20 mV, 44.812 mV at +45 mV and −44.823 mV at −45 mV from the schematic at tt, which is within 0.2 mV of the input.
 

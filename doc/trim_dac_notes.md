@@ -22,6 +22,6 @@ ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present,
 | case | cause | fix |
 |---|---|---|
 | slow at 42.4, 82.4 and 118.9 µs, and fast at 9.3, 49.4 and 106.0 µs: 'timestep too small', once naming node vref | The reference pin was a node of a few fF behind the source's 50 ohm. Every failure fell where the reference switches close, 178 ns after the rising clock edge at slow and 14 ns after it at fast. A run with a plain pulse for d failed the same way, so the steering logic was not the cause. | The deck puts a 1 pF pad and wire load on vref, vinp and vinn. |
-| 6 of the 12 runs of CI at slow and fast, still 'timestep too small' with the pads in place | A Newton step taken across the start of a delayed phase edge diverges, and the kit's MOS model turns the iterate into a NaN that every retry inherits (doc/modulator_notes.md). | The deck's maximum step is 0.5 ns, as in the whole-modulator runs. Samples 1 and 2 at slow and fast then run to the end. |
+| 6 of the 12 runs of CI at slow and fast, still 'timestep too small' with the pads in place | A Newton step taken across the start of a delayed phase edge diverges, and the kit's MOS model turns the iterate into a NaN that every retry inherits (doc/modulator_notes.md). | The deck's maximum step is 0.5 ns, as in the whole-modulator runs. All four samples at slow and fast then run to the end. |
 
 No failure of the trim DAC itself was met as a simulator stop. At slow, mismatch sample 1 gives a largest step of 286.2 µV against the 200 µV limit, with a smallest step of 63.1 µV, and stands open in signoff/pending.
