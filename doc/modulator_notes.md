@@ -40,4 +40,6 @@ We kept the phase generator as it is and set the 0.5 ns maximum step for every w
 
 ## Simulation cost
 
-With the 0.5 ns maximum step a whole-modulator clock takes about 850 time points and 2,650 Newton iterations, at about 1.2 ms an iteration with 217 MOS, so 3.0 to 3.2 CPU s a clock. That is twice the 1.5 s that the locked rows need to fit CI, so the trim runs of about 2,200 clocks each can't finish in their bench's time, and the cost stays open. The levers left are fewer sequential stages in the phase generator, whose delayed edges set where a long step is unsafe, and a time-varying maximum step that is short only near the phase edges. ngspice has no such setting, and the breakpoints that would give one cost about as much as the short step.
+With the 0.5 ns maximum step a whole-modulator clock takes about 850 time points and 2,650 Newton iterations, at about 1.2 ms an iteration with 217 MOS, so 3.0 to 3.2 CPU s a clock. That is twice the 1.5 s that the locked rows need to fit CI, so the trim runs of about 2,200 clocks each can't finish in CI, and the cost stays open.
+
+In the run at +45 mV, about 310 of the 833 points a clock fall in the 50 ns after each clock edge, where the phases switch, and about 520 fall in the quiet rest of the clock, where only the maximum step sets them. So the step needs to be short only near the phase edges. ngspice has no time-varying maximum step. Breakpoints give one, but each costs about four points, and a scratch network that makes the truncation control shorten the step near the edges still let 3.7 ns steps through. The lever we will try next is in the circuit. If the phase generator's internal edges are slowed where they are faster than the phase outputs need, the truncation control follows each delayed edge from its start, and a 1 or 2 ns maximum step may be enough. One run with 100 fF on nine of its nodes and a 1 ns step reached its window at 2.3 CPU s a clock.
