@@ -27,7 +27,7 @@ Both DACs take their charge from one 0.1 V reference. A reference capacitor is c
 
 ## Results
 
-Every figure below comes from the schematic, run with `signoff sim signoff/rosense.toml BENCH --corner tt,slow,fast` (`make blocks` runs the same benches). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). No figure comes from an extracted layout or from the model yet.
+Every figure below comes from the schematic, in the run of `.ci/run` in a fresh clone (`signoff run signoff/rosense.toml`). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). Where a row has mismatch samples, the cell gives the range over its four. No figure comes from an extracted layout or from the model yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -37,20 +37,20 @@ Every figure below comes from the schematic, run with `signoff sim signoff/rosen
 | ota2_pm | ≥ 60 deg | 71.0 | 70.6 | 69.9 | met |
 | ota2_cm_pm | ≥ 45 deg | 85.2 | 87.3 | 85.9 | met |
 | bias_startup | ≤ 10 µs | 0.12 | 0.18 | 0 | met |
-| function_typ, function (output minus input) | ≤ 2.5 mV | 0 to 0.19 | 0.005 to 0.20 | | met at tt; not met at fast, where the run at −45 mV stops on 'timestep too small' |
+| function_typ, function (output minus input, −45 to +45 mV) | ≤ 2.5 mV | 0 to 0.19 | 0.005 to 0.20 | 0.89 to 17.6 | met at tt and slow; not met at fast |
 | power | ≤ 600 µW | 155.2 | | | met |
 | offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | not met: the trim runs don't finish in their bench's time |
-| trim_step (integrator1 alone) | ≤ 200 µV | 172.9 | 181.7 to 286.2 | 177.0 to 188.0 | not met at slow, sample 1 |
-| trim_monotonic (integrator1 alone) | ≥ 0 | 170.4 | 63.1 to 160.3 | 159.5 to 167.6 | met |
-| trim_range (integrator1 alone) | ≥ 10 mV | 10.81 | 10.75 | 10.86 to 10.87 | met |
+| trim_step (integrator1 alone) | ≤ 200 µV | 175.4 to 179.4 | 181.7 to 286.2 | 177.0 to 188.0 | not met at slow, sample 1 |
+| trim_monotonic (integrator1 alone) | ≥ 0 | 166.0 to 169.1 | 63.1 to 160.2 | 159.5 to 167.6 | met |
+| trim_range (integrator1 alone) | ≥ 10 mV | 10.80 to 10.81 | 10.75 | 10.86 to 10.87 | met |
 | dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
 | sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
 
-The whole-modulator figures come from `signoff sim signoff/rosense.toml dc` at +45, 0 and −20 mV at tt and at −45, −20 and 0 mV at slow, which decode to 44.812, 0.000, −19.916, −44.802, −19.908 and 0.005 mV. The trim DAC figures come from all four mismatch samples, at slow and fast with the 0.5 ns maximum step and at tt with the 2 ns step used before. CI runs every input, corner and sample of the locked rows. dc.vref_ua reads 1.083 µA at 0 mV, 1.293 µA at −20 mV and 1.462 µA at +45 mV at tt, so the reference load still depends on the bitstream, against the plan. signoff/pending lists every row and part that is not met or not built, with its reason.
+The whole modulator decodes within 0.2 mV of every input at tt and slow. At fast the runs at ±45 mV stop on 'timestep too small', and the others read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV, a loop gain of 1.6 to 1.9 with about half the reference charge of tt (doc/modulator_notes.md). dc.vref_ua reads 1.083 µA at 0 mV, 1.293 µA at −20 mV and 1.462 µA at +45 mV at tt, so the reference load still depends on the bitstream, against the plan. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 ## Simulation cost
 
-A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open.
+A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open. With these settings the whole run of .ci/run in a fresh clone took 74 minutes on 8 cores (418 CPU minutes), nearly all of it (4,420 s) in the spec check.
 
 ## Tools
 

@@ -38,6 +38,10 @@ The runs that reached the window decode to 19.921 mV at +20 mV, 44.812 mV at +45
 
 We kept the phase generator as it is and set the 0.5 ns maximum step for every whole-modulator deck, the power deck and the trim_dac deck. The added capacitance also helped, but it changes the phase timing, and it did not stop the failures with the long step on its own. The fast corner has the fastest edges and still fails with the short step, so the fix is not complete. The next step is to slow the phase generator's internal edges where they are faster than the phase outputs need, which both measures above point to, and to check the phase timing again on its own bench.
 
+## The fast corner
+
+At fast (ff, 1.32 V, 100 C) the dc runs of CI at −45 and +45 mV stop on 'timestep too small' at 54 and 48 µs with the 0.5 ns step. The three that finish read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV on the schematic, so the loop's gain is 1.6 to 1.9 where it should be 1. The reference draws 0.73 to 0.78 µA there, against 1.08 to 1.46 µA at tt, so each clock's DAC charge is about half of its design value and the full scale shrinks with it. We have not yet found which part of the DAC path loses the charge at fast. The phase timing, the reference switches and the leakage of the DAC switches at 100 C are the first suspects.
+
 ## Simulation cost
 
 With the 0.5 ns maximum step a whole-modulator clock takes about 850 time points and 2,650 Newton iterations, at about 1.2 ms an iteration with 217 MOS, so 3.0 to 3.2 CPU s a clock. That is twice the 1.5 s that the locked rows need to fit CI, so the trim runs of about 2,200 clocks each can't finish in CI, and the cost stays open.
