@@ -40,7 +40,7 @@ We kept the phase generator as it is and set the 0.5 ns maximum step for every w
 
 ## The fast corner
 
-At fast (ff, 1.32 V, 100 C) the dc runs of CI at −45 and +45 mV stop on 'timestep too small' at 54 and 48 µs with the 0.5 ns step. The three that finish read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV on the schematic, so the loop's gain is 1.6 to 1.9 where it should be 1. The reference draws 0.73 to 0.78 µA there, against 1.08 to 1.46 µA at tt, so each clock's DAC charge is about half of its design value and the full scale shrinks with it. A scratch run of 40 clocks at fast and −20 mV, saving the phases and the comparator, shows why. The comparator is clocked by p2_b, so it evaluates from the fall of p2 through the whole of phase 1, and it is still evaluating when p2e rises at the start of the next phase 2. At fast, on 4 of the first 18 clocks after the supply ramp, each after a decision of d = 0, the StrongARM flips within a nanosecond of that p2e edge (at 174.7 ns into the clock, with v2 still 13 to 44 mV negative), and the SR latch follows. The 1-bit DAC then sees the old d in phase 1 and the new d in phase 2, so its reference capacitor delivers no net charge on those clocks. The comparator must stop evaluating before p2e rises. Clocking it with gap, which is high from the fall of p2 until just before phase 1, would keep its decision inside the gap, as the plan asks, and leave d to the SR latch for phase 1 and phase 2. That change is not made or run yet.
+At fast (ff, 1.32 V, 100 C) the dc runs of CI at −45 and +45 mV stop on 'timestep too small' at 54 and 48 µs with the 0.5 ns step. The three that finish read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV on the schematic, so the loop's gain is 1.6 to 1.9 where it should be 1. The reference draws 0.73 to 0.78 µA there, against 1.08 to 1.46 µA at tt, so each clock's DAC charge is about half of its design value and the full scale shrinks with it. Scratch runs at fast and −20 mV that save the phases and the comparator show why. The comparator is clocked by p2_b, so it evaluates from the fall of p2 through the whole of phase 1, and it is still evaluating when p2e rises at the start of the next phase 2. At fast, on 4 of the first 18 clocks after the supply ramp, each after a decision of d = 0, the StrongARM flips within a nanosecond of that p2e edge (at 174.7 ns into the clock, with v2 still 13 to 44 mV negative), and the SR latch follows. The 1-bit DAC then sees the old d in phase 1 and the new d in phase 2, so its reference capacitor delivers no net charge on those clocks. The comparator must stop evaluating before p2e rises. Clocking it with gap, which is high from the fall of p2 until just before phase 1, would keep its decision inside the gap, as the plan asks, and leave d to the SR latch for phase 1 and phase 2. In a scratch copy of rosense.sp with the comparator clocked by gap, d changes only about 4 ns into each clock, the run at fast and −20 mV decodes to −19.840 mV with the reference drawing 1.21 µA, and the run at tt and +20 mV still decodes to 19.924 mV. The change is not yet in circuits/rosense.sp, since it has not been through CI and the comparator's own bench.
 
 ## Simulation cost
 
