@@ -18,7 +18,7 @@ PROBES = ["v(clk)", "v(bs)", "v(xdut.ib1)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdu
 # One setting for every whole-modulator run. The kit's MOS model has no voltage
 # limiting, and ngspice restarts a failed time step from the failed Newton iterate,
 # so a step that is too long when a delayed phase edge starts ends the run. A 0.5 ns
-# maximum step keeps the runs at tt and slow going, and one run at fast still stops
+# maximum step keeps the runs at tt and slow going, and two runs at fast still stop
 # (doc/modulator_notes.md).
 SIMULATOR_OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5"
 MAXIMUM_STEP = "0.5n"
