@@ -10,9 +10,11 @@ xint1 vdd vss vinp vinn vref test trim6 trim5 trim4 trim3 trim2 trim1 trim0
 xint2 vdd vss v1p v1n vref p1 p1_b p1e p2 p2_b p2e dac_a dac_b gap ib2 vcmi vcmo v2p v2n integrator2
 
 * QUANTIZER
-* The comparator evaluates when phase 2 falls, after the second integrator's top
-* plates have opened.
-xcomp vdd vss v2p v2n p2_b d d_b comparator
+* The comparator evaluates in the gap, after the second integrator's top plates
+* have opened, and its SR latch holds d through the next phase 1 and phase 2.
+* Clocked by p2_b it kept evaluating through phase 1 and flipped at fast when p2e
+* rose, so the 1-bit DAC delivered no net charge on those clocks.
+xcomp vdd vss v2p v2n gap d d_b comparator
 * output buffer, so the pin load never reaches the latch
 xbs_p bs d_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbs_n bs d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

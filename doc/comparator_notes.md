@@ -1,10 +1,10 @@
 # Comparator notes
 
-The comparator is a StrongARM latch with a NAND SR latch, 17 MOS in all. It evaluates when p2_b rises at the end of phase 2 and precharges while p2_b is low. The SR latch holds d through the following phase 1 and phase 2.
+The comparator is a StrongARM latch with a NAND SR latch, 17 MOS in all. It is clocked by gap, so it evaluates from the end of phase 2 until just before phase 1 and precharges through phase 1 and phase 2. The SR latch holds d through the following phase 1 and phase 2.
 
 ## Decision time
 
-The testbench (benches/comparator.sp) drives clk like p2_b through 50 Ω with 1 ns edges. It alternates the input between +1 mV and −1 mV differential at vdd/2, so every decision follows one of the other sign. Each output carries the gates of its DAC-phase transmission gates, 40 fF of wire and, on d_b, the bs buffer. Figures below are from the schematic, run as scratch copies of the bench with the kit's corner libraries.
+The testbench (benches/comparator.sp) drives clk like gap through 50 Ω with 1 ns edges, high for 14 ns, the gap that the clock_phases bench gives at fast, its shortest. It alternates the input between +1 mV and −1 mV differential at vdd/2, so every decision follows one of the other sign. Each output carries the gates of its DAC-phase transmission gates, 40 fF of wire and, on d_b, the bs buffer. Figures below are from the schematic, run as scratch copies of the bench with the kit's corner libraries.
 
 | corner | resolve_ns | failures | kickback_mv (each input, 1 pF) | time from p2_b rising to p1 rising |
 |---|---|---|---|---|
@@ -22,3 +22,4 @@ The last column comes from a scratch copy of the clock_phases bench (p1 or p1e c
 - **Precharge of the input drains.** We tried precharging the input pair's drains to vdd (two more PMOS). With the small NAND gates it made no difference at ±0.1 mV, so it was left out.
 - **Simulator resolution.** At reltol=1e-4, the project's setting, decisions at ±0.1 to ±0.5 mV came out wrong on one or two of seven clocks, with no pattern, and came out right at reltol=1e-6. The testbench therefore sets reltol=1e-6. In the whole modulator at reltol=1e-4 this error acts like a few tenths of a millivolt of comparator noise, which the loop shapes like quantization noise.
 - **Lost convergence in the whole modulator.** The first whole-modulator runs at tt stopped on 'timestep too small' a few clocks after start-up, always within a few nanoseconds of a phase edge. With the comparator replaced by ideal d and d_b sources the same deck ran on, and with the input pair's drains precharged to vdd it ran on too. Without precharge those drains are left to creep up through the latch NMOS in subthreshold, and that slow, high-impedance node is where the Newton iteration failed. We added two 0.5 µm precharge PMOS on the drains, which also clears any memory of the last decision there.
+- **Decision flipped at the start of phase 2.** Clocked by p2_b, as first built, the StrongARM kept evaluating through the whole of phase 1. In the whole modulator at fast it flipped on some clocks within a nanosecond of p2e rising, and the SR latch followed, so the 1-bit DAC saw one decision in phase 1 and the other in phase 2 and delivered no net charge. The loop gain at fast was 1.6 to 1.9 (doc/modulator_notes.md). We clock the comparator with gap, which ends before phase 1, so the decision is made and held before either phase. With the 14 ns clock the bench gives resolve_ns of 0.92 at fast and 3.63 at slow with no failures (`signoff sim` of the comparator bench at each corner). The table above is from the earlier 50 % clock, and its decision times are the same within 0.1 ns.
