@@ -8,6 +8,7 @@ comparator decision time at 1 mV
 .option method=gear reltol=1e-6
 .csparam half = {period/2}
 .csparam first = {tclk}
+.csparam evaluate = {gap-1n}
 
 * SUPPLY AND CLOCK
 * clk stands for gap, high for the 14 ns that the clock_phases bench gives the gap
@@ -91,7 +92,7 @@ end
 
 * KICKBACK
 * charge that each input takes during a decision, as a step on 1 pF
-let kick_to = edge_up + 20n
+let kick_to = edge_up + evaluate
 meas tran charge_p integ i(vinp) from=$&from_up to=$&kick_to
 meas tran charge_n integ i(vinn) from=$&from_up to=$&kick_to
 let kickback_mv = 1e15 * max(abs(charge_p), abs(charge_n))

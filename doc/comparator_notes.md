@@ -22,4 +22,4 @@ The last column comes from a scratch copy of the clock_phases bench (p1 or p1e c
 - **Precharge of the input drains.** We tried precharging the input pair's drains to vdd (two more PMOS). With the small NAND gates it made no difference at ±0.1 mV, so it was left out.
 - **Simulator resolution.** At reltol=1e-4, the project's setting, decisions at ±0.1 to ±0.5 mV came out wrong on one or two of seven clocks, with no pattern, and came out right at reltol=1e-6. The testbench therefore sets reltol=1e-6. In the whole modulator at reltol=1e-4 this error acts like a few tenths of a millivolt of comparator noise, which the loop shapes like quantization noise.
 - **Lost convergence in the whole modulator.** The first whole-modulator runs at tt stopped on 'timestep too small' a few clocks after start-up, always within a few nanoseconds of a phase edge. With the comparator replaced by ideal d and d_b sources the same deck ran on, and with the input pair's drains precharged to vdd it ran on too. Without precharge those drains are left to creep up through the latch NMOS in subthreshold, and that slow, high-impedance node is where the Newton iteration failed. We added two 0.5 µm precharge PMOS on the drains, which also clears any memory of the last decision there.
-- **Decision flipped at the start of phase 2.** Clocked by p2_b, as first built, the StrongARM kept evaluating through the whole of phase 1. In the whole modulator at fast it flipped on some clocks within a nanosecond of p2e rising, and the SR latch followed, so the 1-bit DAC saw one decision in phase 1 and the other in phase 2 and delivered no net charge. The loop gain at fast was 1.6 to 1.9 (doc/modulator_notes.md). We clock the comparator with gap, which ends before phase 1, so the decision is made and held before either phase. With the 14 ns clock the bench gives resolve_ns of 0.92 at fast and 3.63 at slow with no failures (`signoff sim` of the comparator bench at each corner). The table above is from the earlier 50 % clock, and its decision times are the same within 0.1 ns.
+- **Decision flipped at the start of phase 2.** Clocked by p2_b, as first built, the StrongARM kept evaluating through the whole of phase 1. In the whole modulator at fast it flipped on some clocks within a nanosecond of p2e rising, and the SR latch followed, so the 1-bit DAC saw one decision in phase 1 and the other in phase 2 and delivered no net charge. The loop gain at fast was 1.6 to 1.9 (doc/modulator_notes.md). We clock the comparator with gap, which ends before phase 1, so the decision is made and held before either phase. With the 14 ns clock the bench gives resolve_ns of 1.40 at tt, 0.92 at fast and 3.63 at slow with no failures, and kickback_mv of 2.2, 2.7 and 1.7 (`signoff sim` of the comparator bench at each corner, charge taken until the clock falls). The table above is from the earlier 50 % clock, and its decision times are within 0.15 ns of these.
