@@ -40,10 +40,65 @@ We kept the phase generator as it is and set the 0.5 ns maximum step for every w
 
 ## The fast corner
 
-At fast (ff, 1.32 V, 100 C) the dc runs of CI at −45 and +45 mV stop on 'timestep too small' at 54 and 48 µs with the 0.5 ns step. The three that finish read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV on the schematic, so the loop's gain is 1.6 to 1.9 where it should be 1. The reference draws 0.73 to 0.78 µA there, against 1.08 to 1.46 µA at tt, so each clock's DAC charge is about half of its design value and the full scale shrinks with it. Scratch runs at fast and −20 mV that save the phases and the comparator show why. The comparator is clocked by p2_b, so it evaluates from the fall of p2 through the whole of phase 1, and it is still evaluating when p2e rises at the start of the next phase 2. At fast, on 4 of the first 18 clocks after the supply ramp, each after a decision of d = 0, the StrongARM flips within a nanosecond of that p2e edge (at 174.7 ns into the clock, with v2 still 13 to 44 mV negative), and the SR latch follows. The 1-bit DAC then sees the old d in phase 1 and the new d in phase 2, so its reference capacitor delivers no net charge on those clocks. The comparator must stop evaluating before p2e rises. Clocking it with gap, which is high from the fall of p2 until just before phase 1, would keep its decision inside the gap, as the plan asks, and leave d to the SR latch for phase 1 and phase 2. In a scratch copy of rosense.sp with the comparator clocked by gap, d changes only about 4 ns into each clock, the run at fast and −20 mV decodes to −19.840 mV with the reference drawing 1.21 µA, and the run at tt and +20 mV still decodes to 19.924 mV. The change is not yet in circuits/rosense.sp, since it has not been through CI and the comparator's own bench.
+At fast (ff, 1.32 V, 100 C) the dc runs of CI at −45 and +45 mV stopped on 'timestep too small' at 54 and 48 µs with the 0.5 ns step. The three that finished read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV on the schematic, so the loop's gain was 1.6 to 1.9 where it should be 1. The reference drew 0.73 to 0.78 µA there, against 1.08 to 1.46 µA at tt, so each clock's DAC charge was about half of its design value.
+
+### Cause
+
+Scratch runs at fast and −20 mV that save the phases and the comparator showed why. The comparator was clocked by p2_b, so it evaluated from the fall of p2 through the whole of phase 1, and it was still evaluating when p2e rose at the start of the next phase 2. On 4 of the first 18 clocks after the supply ramp, each after a decision of d = 0, the StrongARM flipped within a nanosecond of that p2e edge (at 174.7 ns into the clock, with v2 still 13 to 44 mV negative), and the SR latch followed. The 1-bit DAC then saw the old d in phase 1 and the new d in phase 2, so its reference capacitor delivered no net charge on those clocks.
+
+### Fix
+
+The comparator is now clocked by gap, which is high from the fall of p2 until just before phase 1 (circuits/rosense.sp). Its decision is made inside the gap, as the plan asks, and the SR latch holds d through phase 1 and phase 2. The comparator bench now clocks it for 14 ns, the gap at fast (doc/comparator_notes.md). These are the dc runs at fast after the change, from `signoff sim` of the dc bench on the schematic.
+
+| vin | output_mv | error_mv | vref_ua |
+|---|---|---|---|
+| −45 mV | −44.602 | 0.398 | 1.376 |
+| −20 mV | −19.840 | 0.160 | 1.211 |
+| 0 mV | 0.000 | 0 | 1.028 |
+| +20 mV | stops on 'timestep too small' at 70.7 µs | | |
+| +45 mV | 44.616 | 0.384 | 1.347 |
+
+The run at +20 mV stops 3.7 ns after a rising clock edge, where p2 falls after the early lead and gap rises, so the 0.5 ns step is still not short enough for every edge at fast. That run stays in signoff/pending under the row function.
 
 ## Simulation cost
 
 With the 0.5 ns maximum step a whole-modulator clock takes about 850 time points and 2,650 Newton iterations, at about 1.2 ms an iteration with 217 MOS, so 3.0 to 3.2 CPU s a clock. That is twice the 1.5 s that the locked rows need to fit CI, so the trim runs of about 2,200 clocks each can't finish in CI, and the cost stays open.
 
-In the run at +45 mV, about 310 of the 833 points a clock fall in the 50 ns after each clock edge, where the phases switch, and about 520 fall in the quiet rest of the clock, where only the maximum step sets them. So the step needs to be short only near the phase edges. ngspice has no time-varying maximum step. Breakpoints give one, but each costs about four points, and a scratch network that makes the truncation control shorten the step near the edges still let 3.7 ns steps through. The lever we will try next is in the circuit. If the phase generator's internal edges are slowed where they are faster than the phase outputs need, the truncation control follows each delayed edge from its start, and a 1 or 2 ns maximum step may be enough. One run with 100 fF on nine of its nodes and a 1 ns step reached its window at 2.3 CPU s a clock.
+In the run at +45 mV, about 310 of the 833 points a clock fall in the 50 ns after each clock edge, where the phases switch, and about 520 fall in the quiet rest of the clock, where only the maximum step sets them. One run with 100 fF on nine nodes of the phase generator and a 1 ns step reached its window at 2.3 CPU s a clock.
+
+### Attempt: a short step only near the clock edges
+
+ngspice has no time-varying maximum step, so we made one in scratch copies of the dc deck. Two unconnected 1 pF capacitors are driven by sines of 102 MHz in quadrature, switched on by a smooth window from 2 ns before each clock edge to 30 ns after it. The truncation control then holds the step under 0.57 ns inside the windows (measured on the two capacitors alone), and the maximum step applies between them. Breakpoints from an XSPICE triangle source did the same at more than 6.7 CPU s a clock, so we dropped them.
+
+All runs in the first table are 80 clocks of the dc deck at tt and +20 mV from the supply ramp, all six of a group run side by side, so the iteration counts compare better than the CPU times. The last column is the largest difference of v1 (differential) at a rising clock edge from a reference run at reltol 1e-5, taken over the clocks before the two bitstreams part, or over all 80 where they don't.
+
+| setting | Newton iterations | accepted points | rejected points | CPU s | v1 against reltol 1e-5 |
+|---|---|---|---|---|---|
+| gear, reltol 1e-5, 0.5 ns (reference) | 425,452 | 115,187 | 27,471 | 559 | reference |
+| gear, reltol 1e-4, 0.5 ns | 263,145 | 80,561 | 12,776 | 353 | 72 µV, same bits |
+| gear, reltol 3e-4, 0.5 ns (as in rosense/modulator.py) | 220,258 | 71,306 | 8,278 | 275 | 139 µV before clock 53 |
+| gear, windows, 2 ns between them | 178,104 | 43,815 | 14,384 | 256 | 154 µV before clock 53 |
+| gear, windows, 5 ns between them | 171,513 | 38,474 | 15,000 | 273 | 465 µV, same bits, drifting |
+| gear, windows, 10 ns between them | 167,426 | 36,720 | 14,908 | 231 | 810 µV before clock 53, drifting |
+| gear, windows at 80 MHz, 10 ns | 161,906 | 34,286 | 14,007 | 195 | 760 µV before clock 53, drifting |
+| trapezoidal, 0.5 ns | 190,571 | 64,595 | 4,687 | 233 | 102 µV before clock 60 |
+| trapezoidal, windows, 2 ns between them | 140,825 | 31,352 | 9,225 | 180 | 339 µV before clock 53 |
+| trapezoidal, windows, 10 ns between them | 120,443 | 23,358 | 8,999 | 161 | 79 mV at clock 26, bits part at clock 27 |
+
+So steps longer than 2 ns between the edges cost accuracy. The windows with 2 ns between them save 19 % of the iterations with gear at about the accuracy of the present setting, and 36 % with the trapezoidal rule at about twice its error. About a fifth of the points they save come back as rejected points, since the truncation control finds the step too long on the window's sine about once in four tries.
+
+We then ran full dc decks of 330 clocks with the windows and 2 ns between them.
+
+| setting | corner and input | result |
+|---|---|---|
+| trapezoidal | tt, +20 mV | 19.919 mV, 0.081 mV from the input |
+| trapezoidal | slow, +45 mV | stops at 46.8 µs, 55 ns after a falling clock edge |
+| trapezoidal | fast, −45 mV | stops at 56.4 µs, 17 ns after a rising clock edge |
+| gear | fast, −45 and +45 mV, slow, +45 mV, tt, −45 mV | reach the end of the window, at 2.5 to 2.8 CPU s a clock side by side with seven other runs |
+| gear | slow, −45 mV | stops at 45.2 µs, 55 ns after a falling clock edge |
+| gear, 100 fF on nine phase-generator nodes | fast, +45 mV | stops at 98.4 µs |
+| gear, 100 fF on nine phase-generator nodes | fast, −45 mV, slow, +45 mV, tt, +20 mV | reach the end |
+
+Both runs at slow stop 55 ns after the falling clock edge, about 35 ns into phase 2, where no phase edge happens. The integrators are still settling there, so an abrupt change inside an OTA, such as the end of slewing, is the likely trigger, and its time depends on the signal, so no fixed window can cover it. We did not make the windows part of the product, and the whole-modulator runs keep the 0.5 ns step.
+
+This bounds what a step setting can give. At 0.5 ns the quiet part alone sets about 650 points a clock at about two iterations each, which at 1 ms an iteration is already 1.3 CPU s, so 1.5 s a clock needs a step longer than 0.5 ns away from the edges, and these runs show that the kit's MOS model does not converge reliably with one. The cost stays open (signoff/pending, simulation_cost).
