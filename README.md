@@ -50,7 +50,7 @@ The whole modulator decodes within 0.2 mV of every input at tt and slow. At fast
 
 ## Simulation cost
 
-A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open. With these settings the whole run of .ci/run in a fresh clone took 74 minutes on 8 cores (418 CPU minutes), nearly all of it (4,420 s) in the spec check.
+A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open (signoff/pending, simulation_cost). In scratch runs, a step held short only near the clock edges and 2 ns elsewhere saved 19 % of the iterations, but two runs at slow stopped 55 ns after a falling clock edge, where no phase switches, so the runs keep the 0.5 ns step (doc/modulator_notes.md). With these settings the whole run of .ci/run in a fresh clone took 74 minutes on 8 cores (418 CPU minutes), nearly all of it (4,420 s) in the spec check.
 
 ## Tools
 
