@@ -37,7 +37,7 @@ Every figure below comes from the schematic, in the run of `.ci/run` in a fresh 
 | ota2_pm | ≥ 60 deg | 71.0 | 70.6 | 69.9 | met |
 | ota2_cm_pm | ≥ 45 deg | 85.2 | 87.3 | 85.9 | met |
 | bias_startup | ≤ 10 µs | 0.12 | 0.18 | 0 | met |
-| function_typ, function (output minus input, −45 to +45 mV) | ≤ 2.5 mV | 0 to 0.19 | 0.005 to 0.20 | 0.89 to 17.6 | met at tt and slow; not met at fast |
+| function_typ, function (output minus input, −45 to +45 mV) | ≤ 2.5 mV | 0 to 0.19 | 0.004 to 0.20 | 0 to 0.40, +20 mV stops | met at tt and slow; not met at fast |
 | power | ≤ 600 µW | 155.2 | | | met |
 | offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | not met: the trim runs don't finish in their bench's time |
 | trim_step (integrator1 alone) | ≤ 200 µV | 175.4 to 179.4 | 181.7 to 286.2 | 177.0 to 188.0 | not met at slow, sample 1 |
@@ -46,11 +46,11 @@ Every figure below comes from the schematic, in the run of `.ci/run` in a fresh 
 | dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
 | sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
 
-The whole modulator decodes within 0.2 mV of every input at tt and slow. At fast the runs at ±45 mV stop on 'timestep too small', and the others read −32.34, −0.89 and +37.56 mV for −20, 0 and +20 mV, a loop gain of 1.6 to 1.9 with about half the reference charge of tt (doc/modulator_notes.md). dc.vref_ua reads 1.083 µA at 0 mV, 1.293 µA at −20 mV and 1.462 µA at +45 mV at tt, so the reference load still depends on the bitstream, against the plan. signoff/pending lists every row and part that is not met or not built, with its reason.
+The whole modulator decodes within 0.2 mV of every input at tt and slow. At fast the runs at −45, −20, 0 and +45 mV decode within 0.40 mV, now that the comparator is clocked by gap, and the run at +20 mV stops on 'timestep too small' 3.7 ns after a rising clock edge (doc/modulator_notes.md). dc.vref_ua reads 1.090 µA at 0 mV, 1.302 and 1.310 µA at ±20 mV and 1.458 and 1.463 µA at ±45 mV at tt, so the reference load still depends on the bitstream, against the plan. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 ## Simulation cost
 
-A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open (signoff/pending, simulation_cost). In scratch runs, a step held short only near the clock edges and 2 ns elsewhere saved 19 % of the iterations, but two runs at slow stopped 55 ns after a falling clock edge, where no phase switches, so the runs keep the 0.5 ns step (doc/modulator_notes.md). With these settings the whole run of .ci/run in a fresh clone took 74 minutes on 8 cores (418 CPU minutes), nearly all of it (4,420 s) in the spec check.
+A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open (signoff/pending, simulation_cost). In scratch runs, a step held short only near the clock edges and 2 ns elsewhere saved 19 % of the iterations, but two runs at slow stopped 55 ns after a falling clock edge, where no phase switches, so the runs keep the 0.5 ns step (doc/modulator_notes.md). With these settings the whole run of .ci/run in a fresh clone took 69 minutes on 8 cores, nearly all of it (4,140 s) in the spec check.
 
 ## Tools
 

@@ -48,7 +48,7 @@ Scratch runs at fast and −20 mV that save the phases and the comparator showed
 
 ### Fix
 
-The comparator is now clocked by gap, which is high from the fall of p2 until just before phase 1 (circuits/rosense.sp). Its decision is made inside the gap, as the plan asks, and the SR latch holds d through phase 1 and phase 2. The comparator bench now clocks it for 14 ns, the gap at fast (doc/comparator_notes.md). These are the dc runs at fast after the change, from `signoff sim` of the dc bench on the schematic.
+The comparator is now clocked by gap, which is high from the fall of p2 until just before phase 1 (circuits/rosense.sp). Its decision is made inside the gap, as the plan asks, and the SR latch holds d through phase 1 and phase 2. The comparator bench now clocks it for 14 ns, the gap at fast (doc/comparator_notes.md). These are the dc runs at fast after the change, from `signoff sim` of the dc bench on the schematic. The CI run that followed gave the same figures.
 
 | vin | output_mv | error_mv | vref_ua |
 |---|---|---|---|
