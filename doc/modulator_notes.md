@@ -58,7 +58,7 @@ The comparator is now clocked by gap, which is high from the fall of p2 until ju
 | +20 mV | stops on 'timestep too small' at 70.7 µs | | |
 | +45 mV | 44.616 | 0.384 | 1.347 |
 
-The run at +20 mV stops 3.7 ns after a rising clock edge, where p2 falls after the early lead and gap rises, so the 0.5 ns step is still not short enough for every edge at fast. That run stays in signoff/pending under the row function.
+The run at +20 mV stops 3.7 ns after a rising clock edge, near the fall of p2 and the rise of gap, so the 0.5 ns step is still not short enough for every edge at fast. That run stays in signoff/pending under the row function.
 
 ## Simulation cost
 
@@ -70,7 +70,7 @@ In the run at +45 mV, about 310 of the 833 points a clock fall in the 50 ns afte
 
 ngspice has no time-varying maximum step, so we made one in scratch copies of the dc deck. Two unconnected 1 pF capacitors are driven by sines of 102 MHz in quadrature, switched on by a smooth window from 2 ns before each clock edge to 30 ns after it. The truncation control then holds the step under 0.57 ns inside the windows (measured on the two capacitors alone), and the maximum step applies between them. Breakpoints from an XSPICE triangle source did the same at more than 6.7 CPU s a clock, so we dropped them.
 
-All runs in the first table are 80 clocks of the dc deck at tt and +20 mV from the supply ramp, all six of a group run side by side, so the iteration counts compare better than the CPU times. The last column is the largest difference of v1 (differential) at a rising clock edge from a reference run at reltol 1e-5, taken over the clocks before the two bitstreams part, or over all 80 where they don't.
+All runs in the first table are 80 clocks of the dc deck at tt and +20 mV from the supply ramp. They ran in groups of three to six side by side, so the iteration counts compare better than the CPU times. The last column is the largest difference of v1 (differential) at a rising clock edge from a reference run at reltol 1e-5, taken over the clocks before the two bitstreams part, or over all 80 where they don't.
 
 | setting | Newton iterations | accepted points | rejected points | CPU s | v1 against reltol 1e-5 |
 |---|---|---|---|---|---|
