@@ -87,7 +87,7 @@ All runs in the first table are 80 clocks of the dc deck at tt and +20 mV from t
 
 So steps longer than 2 ns between the edges cost accuracy. The windows with 2 ns between them save 19 % of the iterations with gear at about the accuracy of the present setting, and 36 % with the trapezoidal rule at about twice its error. About a fifth of the points they save come back as rejected points, since the truncation control finds the step too long on the window's sine about once in four tries.
 
-We then ran full dc decks of 330 clocks with the windows and 2 ns between them.
+We then ran full dc decks of about 330 clocks with the windows and 2 ns between them. The trapezoidal runs went through `signoff sim` with the windows above, and the gear runs were scratch decks whose windows reach 36 ns after each edge, to cover the later phase edges at slow.
 
 | setting | corner and input | result |
 |---|---|---|
