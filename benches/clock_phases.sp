@@ -32,7 +32,7 @@ xload11 gap 0 cparasitic c=60f
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(clk) v(p1) v(p1_b) v(p1e) v(p1e_b) v(p2) v(p2_b) v(p2e) v(p2e_b) v(dac_a) v(dac_b) v(gap)
+save all
 let tstop = first + 6 * 2 * half
 tran 0.1n $&tstop 0 0.5n
 
@@ -79,5 +79,9 @@ let gap_ns = 1e9 * (gapoff - gapon)
 let gap_clearance_ns = 1e9 * min(gapon - dacoff, dacon - gapoff)
 let idd_ua = -1e6 * iavg
 print nonoverlap_ns early_lead_ns width_ns gap_ns gap_clearance_ns idd_ua
+
+* INTERNAL EDGES
+set numdgt=15
+wrdata edges.txt v(clk) v(vdd) v(xphases.clk_b) v(xphases.start1_b) v(xphases.head1s) v(p1e) v(p1e_b) v(xphases.lead1) v(xphases.late1) v(xphases.late1_s) v(p1_b) v(p1) v(xphases.delay1) v(xphases.free2) v(xphases.start2_b) v(xphases.head2s) v(p2e) v(p2e_b) v(xphases.lead2) v(xphases.late2) v(xphases.late2_s) v(p2_b) v(p2) v(xphases.delay2) v(xphases.free1) v(dac_a) v(dac_b) v(xphases.gapp1) v(xphases.gapp2) v(gap)
 .endc
 .end

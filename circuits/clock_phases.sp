@@ -13,8 +13,8 @@ xmearly1n p1e start1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xmearly1p p1e start1_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmearly1_bn p1e_b p1e vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmearly1_bp p1e_b p1e vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlead1_drive_n lead1 p1e vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved drive, lead of the early phase
-xlead1_drive_p lead1 p1e vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlead1_drive_n lead1 p1e vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong, so the lead resets at once
+xlead1_drive_p lead1 p1e vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starved rise, lead of the early phase
 xc1lead lead1 vss cap_cmim w=7u l=7u
 xmlead1n late1 lead1 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmlead1p late1 lead1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -24,8 +24,8 @@ xmlate1_bp1 late1_s p1e vdd vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p 
 xmlate1_bp2 p1_b late1 late1_s vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 xmlate1n p1 p1_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmlate1p p1 p1_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdelay1_drive_n delay1 p1_b vss vss sg13_lv_nmos w=0.15u l=1.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved drive, non-overlap after phase 1
-xdelay1_drive_p delay1 p1_b vdd vdd sg13_lv_pmos w=0.3u l=1.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdelay1_drive_n delay1 p1_b vss vss sg13_lv_nmos w=0.15u l=1.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved fall, non-overlap after phase 1
+xdelay1_drive_p delay1 p1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, withdraws phase 2 at once
 xc1delay delay1 vss cap_cmim w=11.5u l=11.5u
 xmfree2n free2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmfree2p free2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -39,8 +39,8 @@ xmearly2n p2e start2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xmearly2p p2e start2_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmearly2_bn p2e_b p2e vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmearly2_bp p2e_b p2e vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlead2_drive_n lead2 p2e vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved drive, lead of the early phase
-xlead2_drive_p lead2 p2e vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlead2_drive_n lead2 p2e vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong, so the lead resets at once
+xlead2_drive_p lead2 p2e vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starved rise, lead of the early phase
 xc2lead lead2 vss cap_cmim w=7u l=7u
 xmlead2n late2 lead2 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmlead2p late2 lead2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -50,8 +50,8 @@ xmlate2_bp1 late2_s p2e vdd vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p 
 xmlate2_bp2 p2_b late2 late2_s vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 xmlate2n p2 p2_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmlate2p p2 p2_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdelay2_drive_n delay2 p2_b vss vss sg13_lv_nmos w=0.15u l=2.1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved drive, sets the gap after phase 2
-xdelay2_drive_p delay2 p2_b vdd vdd sg13_lv_pmos w=0.3u l=2.1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdelay2_drive_n delay2 p2_b vss vss sg13_lv_nmos w=0.15u l=2.1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved fall, sets the gap after phase 2
+xdelay2_drive_p delay2 p2_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, withdraws phase 1 at once
 xc2delay delay2 vss cap_cmim w=11.5u l=11.5u
 xmfree1n free1 delay2 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L against crowbar on the slow ramp
 xmfree1p free1 delay2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
