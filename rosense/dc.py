@@ -2,7 +2,7 @@ import math
 import os
 import sys
 
-from rosense import modulator, spice
+from rosense import modulator, reference, spice
 from rosense.settle import Unsettled
 
 
@@ -20,17 +20,21 @@ def main() -> int:
     vref = float(os.environ.get("SIGNOFF_VREF", "0.1"))
     start = modulator.ALLOWANCE
     clocks = start + 256
-    text = modulator.deck(vin, [(0.0, vdd)], [(0, 0)], test=0, clocks=clocks, temp=None,
-                          measure_from=modulator.RAMP + start * modulator.PERIOD)
+    measure_from = modulator.RAMP + start * modulator.PERIOD
+    text = modulator.deck(vin, [(0.0, vdd)], [(0, 0)], test=0, clocks=clocks, temp=None, measure_from=measure_from)
     try:
         figures, table = modulator.simulate("dc", text)
         output = modulator.windows(table, [(start, vdd)], vref)[0]
+        pattern = reference.pattern(table, measure_from - modulator.PERIOD / 4, vdd)
     except (spice.SimulationError, Unsettled) as failure:
         print(f"dc: {failure}", file=sys.stderr)
         return 1
     print(f"output_mv = {output * 1e3:.6f}")
     print(f"error_mv = {error(output, vin) * 1e3:.6f}")
     print(f"vref_ua = {abs(figures['vref_avg']) * 1e6:.6f}")
+    print(f"vref_pattern_pct = {pattern.percent:.3f}")
+    print(f"vref_toggle_pc = {pattern.toggle * 1e12:.5f}")
+    print(f"vref_repeat_pc = {pattern.repeat * 1e12:.5f}")
     print(f"supply_ua = {abs(figures['supply_avg']) * 1e6:.6f}")
     return 0
 
