@@ -27,6 +27,10 @@ xwire_bn bottomn vss cparasitic c=60f
 * does not depend on the signal.
 xcm_p topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcm_n topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The top plates stay at vcmi through the gap, so the DAC's return to vss removes
+* all of Cr1's charge. As wide as the phase-1 switch, since they carry the same charge.
+xhold_p topp gap vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhold_n topn gap vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsum_p topp p2e sumn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsum_n topn p2e sump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwire_tp topp vss cparasitic c=40f
@@ -34,8 +38,8 @@ xwire_tn topn vss cparasitic c=40f
 
 * ONE-BIT DAC
 * d = 1 puts the plus side's Cr1 at vss in phase 1 and at vref in phase 2, which
-* feeds back a negative input. Both bottom plates return to vss in the gap, so each
-* side draws exactly Cr1 vref per clock whatever the bitstream.
+* feeds back a negative input. Both bottom plates return to vss in the gap under top
+* plates held at vcmi, so each side draws exactly Cr1 vref per clock whatever the bitstream.
 xcr_p topp dacp cap_cmim w=40u l=40u
 xcr_n topn dacn cap_cmim w=40u l=40u
 xref_p dacp dac_b vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -15,6 +15,9 @@ xcs_n topn bottomn cap_cmim w=18.2u l=18.2u
 * TOP PLATES
 xcm_p topp p1e vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcm_n topn p1e vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* holds the top plates at vcmi through the gap, as in the first integrator
+xhold_p topp gap vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_n topn gap vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsum_p topp p2e sumn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsum_n topn p2e sump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwire_tp topp vss cparasitic c=15f
