@@ -26,15 +26,20 @@ def main() -> int:
         figures, table = modulator.simulate("dc", text)
         output = modulator.windows(table, [(start, vdd)], vref)[0]
         pattern = reference.pattern(table, measure_from - modulator.PERIOD / 4, vdd)
+    except reference.Undefined as failure:
+        # the row vref_pattern leaves out the inputs where this is expected
+        print(f"dc: {failure}", file=sys.stderr)
+        pattern = None
     except (spice.SimulationError, Unsettled) as failure:
         print(f"dc: {failure}", file=sys.stderr)
         return 1
     print(f"output_mv = {output * 1e3:.6f}")
     print(f"error_mv = {error(output, vin) * 1e3:.6f}")
     print(f"vref_ua = {abs(figures['vref_avg']) * 1e6:.6f}")
-    print(f"vref_pattern_pct = {pattern.percent:.3f}")
-    print(f"vref_toggle_pc = {pattern.toggle * 1e12:.5f}")
-    print(f"vref_repeat_pc = {pattern.repeat * 1e12:.5f}")
+    if pattern is not None:
+        print(f"vref_pattern_pct = {pattern.percent:.3f}")
+        print(f"vref_toggle_pc = {pattern.toggle * 1e12:.5f}")
+        print(f"vref_repeat_pc = {pattern.repeat * 1e12:.5f}")
     print(f"supply_ua = {abs(figures['supply_avg']) * 1e6:.6f}")
     return 0
 

@@ -9,6 +9,10 @@ MINIMUM = 8
 COLUMNS = ["time", "v(clk)", "v(bs)", "i(vref)"]
 
 
+class Undefined(ValueError):
+    """A window with too few clocks of one kind, such as the idle tone at 0 mV where every clock toggles."""
+
+
 @dataclass
 class Pattern:
     percent: float
@@ -75,7 +79,7 @@ def pattern(table: dict, first: float, vdd: float) -> Pattern:
 
     toggles, repeats = int(toggled.sum()), int((~toggled).sum())
     if min(toggles, repeats) < MINIMUM:
-        raise SimulationError(f"reference pattern: {toggles} clocks toggle and {repeats} repeat, "
+        raise Undefined(f"reference pattern: {toggles} clocks toggle and {repeats} repeat, "
                               f"at least {MINIMUM} of each needed")
     toggle = float(charges[toggled].mean())
     repeat = float(charges[~toggled].mean())

@@ -65,13 +65,19 @@ def test_window_start():
 
 
 def test_too_few_clocks():
-    with pytest.raises(SimulationError):
+    with pytest.raises(reference.Undefined):
         reference.pattern(waveform(bitstream(64)), 60 * PERIOD - 1, VDD)
 
 
-def test_stuck_bitstream():
+def test_one_clock():
     with pytest.raises(SimulationError):
-        reference.pattern(waveform(np.ones(64, dtype=int)), 12.0, VDD)
+        reference.pattern(waveform(bitstream(64)), 63 * PERIOD - 1, VDD)
+
+
+@pytest.mark.parametrize("bits", [np.ones(64, dtype=int), np.tile([0, 1], 32)])
+def test_one_kind_of_clock(bits):
+    with pytest.raises(reference.Undefined):
+        reference.pattern(waveform(bits), 12.0, VDD)
 
 
 @pytest.mark.parametrize("column", ["time", "v(clk)", "v(bs)", "i(vref)"])
