@@ -19,10 +19,14 @@ rclk clk_source clk 50
 
 * INPUTS
 * The sign alternates every clock, changing while the comparator precharges.
+* Each input is a v2 node: its own 0.15 pF, driven through ota2's closed-loop
+* output resistance in the gap (Comparator notes, section Kickback at v2).
 vinp inp_source 0 pulse({vdd/2-overdrive} {vdd/2+overdrive} {tclk} 1n 1n {period-1n} {2*period})
-rinp inp_source inp 50
+rinp inp_source inp 12k
+xload_p inp 0 cparasitic c=150f
 vinn inn_source 0 pulse({vdd/2+overdrive} {vdd/2-overdrive} {tclk} 1n 1n {period-1n} {2*period})
-rinn inn_source inn 50
+rinn inn_source inn 12k
+xload_n inn 0 cparasitic c=150f
 
 xcomp vdd 0 inp inn clk d d_b comparator
 
@@ -47,7 +51,7 @@ xwire_bs bs 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(d) v(d_b) i(vinp) i(vinn)
+save v(vdd) v(clk) v(d) v(d_b) v(inp) v(inn)
 let clocks = 8
 let tstop = first + clocks * 2 * half
 tran 0.05n $&tstop 0 0.5n
@@ -90,14 +94,31 @@ while k < clocks - 1
   let k = k + 1
 end
 
-* KICKBACK
-* charge that each input takes during a decision, as a step on 1 pF
-let kick_to = edge_up + evaluate
-meas tran charge_p integ i(vinp) from=$&from_up to=$&kick_to
-meas tran charge_n integ i(vinn) from=$&from_up to=$&kick_to
-let kickback_mv = 1e15 * max(abs(charge_p), abs(charge_n))
-let kickback_diff_mv = 1e15 * abs(charge_p - charge_n)
+* KICKBACK AT V2
+* Largest move of either input, and of their difference, from its level 2 ns
+* before the clock rises until the clock falls, over a decision of each sign.
+let difference = v(inp) - v(inn)
+let kickback_v2_mv = 0
+let kickback_v2_diff_mv = 0
+let k = 0
+while k < 2
+  let from = edge_up + 2 * k * half - 2n
+  let to = edge_up + 2 * k * half + evaluate
+  meas tran before_p find v(inp) at=$&from
+  meas tran before_n find v(inn) at=$&from
+  meas tran before_d find difference at=$&from
+  meas tran high_p max v(inp) from=$&from to=$&to
+  meas tran low_p min v(inp) from=$&from to=$&to
+  meas tran high_n max v(inn) from=$&from to=$&to
+  meas tran low_n min v(inn) from=$&from to=$&to
+  meas tran high_d max difference from=$&from to=$&to
+  meas tran low_d min difference from=$&from to=$&to
+  let move = max(max(high_p - before_p, before_p - low_p), max(high_n - before_n, before_n - low_n))
+  let kickback_v2_mv = max(kickback_v2_mv, 1e3 * move)
+  let kickback_v2_diff_mv = max(kickback_v2_diff_mv, 1e3 * max(high_d - before_d, before_d - low_d))
+  let k = k + 1
+end
 
-print resolve_ns failures kickback_mv kickback_diff_mv
+print resolve_ns failures kickback_v2_mv kickback_v2_diff_mv
 .endc
 .end

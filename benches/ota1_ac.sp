@@ -98,7 +98,7 @@ iib_3 ib_3 0 10u
 vcmi_3 vcmi_3 0 {0.2 * vdd}
 vcmo_3 vcmo_3 0 {vdd / 2}
 xcore3 vdd 0 inp_3 inn_3 outp_3 outn_3 ib_3 feedbackx_3 ota1_core
-xcmfb3 vdd outp_3 outn_3 vcmo_3 ib_3 feedbacky_3 0 vdd ota1_cmfb
+xcmfb3 vdd 0 outp_3 outn_3 vcmo_3 ib_3 feedbacky_3 vdd 0 0 vdd ota1_cmfb
 xnet3 vdd inp_3 inn_3 outp_3 outn_3 vcmi_3 vdd 0 0 network1
 vcm_3 feedbackx_3 feedbacky_3 dc 0 ac 0
 icm_3 0 feedbackx_3 dc 0 ac 0
@@ -113,7 +113,7 @@ iib_4 ib_4 0 10u
 vcmi_4 vcmi_4 0 {0.2 * vdd}
 vcmo_4 vcmo_4 0 {vdd / 2}
 xcore4 vdd 0 inp_4 inn_4 outp_4 outn_4 ib_4 feedbackx_4 ota1_core
-xcmfb4 vdd outp_4 outn_4 vcmo_4 ib_4 feedbacky_4 vdd 0 ota1_cmfb
+xcmfb4 vdd 0 outp_4 outn_4 vcmo_4 ib_4 feedbacky_4 0 vdd vdd 0 ota1_cmfb
 xnet4 vdd inp_4 inn_4 outp_4 outn_4 vcmi_4 0 vdd vdd network1
 vcm_4 feedbackx_4 feedbacky_4 dc 0 ac 0
 icm_4 0 feedbackx_4 dc 0 ac 0

@@ -2,7 +2,7 @@
 * The core and its CMFB are separate subcircuits, so that the AC bench can
 * open the common-mode loop between them.
 xcore vdd vss inp inn outp outn ib feedback ota1_core
-xcmfb vdd outp outn vcmo ib feedback p1_b p2_b ota1_cmfb
+xcmfb vdd vss outp outn vcmo ib feedback p1 p1_b p2 p2_b ota1_cmfb
 .ends ota1
 
 .subckt ota1_core vdd vss inp inn outp outn ib control
@@ -32,7 +32,7 @@ xsource_p sourcep control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p 
 xsource_n sourcen control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends ota1_core
 
-.subckt ota1_cmfb vdd outp outn vcmo ib control p1_b p2_b
+.subckt ota1_cmfb vdd vss outp outn vcmo ib control p1 p1_b p2 p2_b
 
 * SENSE CAPACITORS
 xsense_p outp control cap_cmim w=11u l=11u $ 180 fF, which also loads the output for the phase-1 margin
@@ -43,10 +43,18 @@ xsense_n outn control cap_cmim w=11u l=11u
 * phase 1, so the control settles at ib + vout_cm - vcmo.
 xswitched_p topp bottom cap_cmim w=5.7u l=5.7u $ 50 fF
 xswitched_n topn bottom cap_cmim w=5.7u l=5.7u
-xout_p topp p1_b outp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, since every switched node sits near vdd/2 or above
-xout_n topn p1_b outn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcontrol bottom p1_b control vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtarget_p topp p2_b vcmo vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtarget_n topn p2_b vcmo vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreference bottom p2_b ib vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
+* where the low output sits, so every switch is a transmission gate.
+xout_pn topp p1 outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 48 kohm at most from 0.45 to 0.6 V at slow with its PMOS, 2.4 ns on 50 fF
+xout_pp topp p1_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout_nn topn p1 outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xout_np topn p1_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcontrol_n bottom p1 control vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcontrol_p bottom p1_b control vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtarget_pn topp p2 vcmo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtarget_pp topp p2_b vcmo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtarget_nn topn p2 vcmo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtarget_np topn p2_b vcmo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreference_n bottom p2 ib vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreference_p bottom p2_b ib vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends ota1_cmfb
