@@ -23,7 +23,7 @@ def main() -> int:
     measure_from = modulator.RAMP + start * modulator.PERIOD
     text = modulator.deck(vin, [(0.0, vdd)], [(0, 0)], test=0, clocks=clocks, temp=None, measure_from=measure_from)
     try:
-        figures, table = modulator.simulate("dc", text)
+        figures, table, cost = modulator.simulate("dc", text)
         output = modulator.windows(table, [(start, vdd)], vref)[0]
         pattern = reference.pattern(table, measure_from - modulator.PERIOD / 4, vdd)
     except reference.Undefined as failure:
@@ -41,6 +41,8 @@ def main() -> int:
         print(f"vref_toggle_pc = {pattern.toggle * 1e12:.5f}")
         print(f"vref_repeat_pc = {pattern.repeat * 1e12:.5f}")
     print(f"supply_ua = {abs(figures['supply_avg']) * 1e6:.6f}")
+    print(f"cpu_s_per_clock = {cost['seconds'] / clocks:.3f}")
+    print(f"points_per_clock = {cost['points'] / clocks:.1f}")
     return 0
 
 

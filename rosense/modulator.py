@@ -8,7 +8,7 @@ from rosense import settle, sinc3, spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1 / 3.072e6
 RAMP = 2e-6
-ALLOWANCE = 64
+ALLOWANCE = 32
 INPUT_COMMON_MODE = 0.05
 SOURCE_OHMS = 50
 EDGE = 1e-9
@@ -17,11 +17,14 @@ PROBES = ["v(clk)", "v(bs)", "v(xdut.ib1)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdu
 
 # One setting for every whole-modulator run. The kit's MOS model has no voltage
 # limiting, and ngspice restarts a failed time step from the failed Newton iterate,
-# so a step that is too long when a delayed phase edge starts ends the run. A 0.5 ns
-# maximum step keeps the runs at tt and slow going, and two runs at fast still stop
-# (doc/modulator_notes.md).
+# so a long step across a fast edge ends the run. Every clock generator edge falls
+# within 40 ns of a clock edge, so the step is held short only in a window over
+# each edge and is long in the quiet rest of the phase (doc/modulator_notes.md).
 SIMULATOR_OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5"
-MAXIMUM_STEP = "0.5n"
+MAXIMUM_STEP = "2n"
+WINDOW_LEAD = 2e-9
+WINDOW_SPAN = 40e-9
+WINDOW_HZ = 102e6
 
 # settling tolerances per clock over the last 16 clocks before a window
 TOLERANCE = {"bias": 2e-3, "cm1": 10e-3, "cm2": 10e-3}
@@ -42,6 +45,23 @@ def pin_source(name: str, levels: list[tuple[float, int]]) -> list[str]:
     return [f"v{name}_level {name}_level 0 pwl({' '.join(points)})",
             f"b{name} {name}_src 0 v = v(vdd) * v({name}_level)",
             f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+
+
+def step_window() -> list[str]:
+    """Two unconnected capacitors driven in quadrature inside each window.
+
+    ngspice has no time-varying maximum step, but its truncation control keeps the
+    step near half a nanosecond while these sines run. Their envelope ramps over
+    1 ns so that the window's own ends are no edge.
+    """
+    since = f"(time - {RAMP - WINDOW_LEAD:.6e})"
+    phase = f"({since} - floor({since} / {PERIOD / 2:.6e}) * {PERIOD / 2:.6e})"
+    envelope = f"max(0, min(1, min({phase} / 1e-9, ({WINDOW_SPAN:.6e} - {phase}) / 1e-9)))"
+    lines = []
+    for name, wave in (("sine", "sin"), ("cosine", "cos")):
+        lines.append(f"bwindow_{name} window_{name} 0 v = {envelope} * {wave}({2 * 3.141592653589793 * WINDOW_HZ:.9e} * time)")
+        lines.append(f"cwindow_{name} window_{name} 0 1p")
+    return lines
 
 
 def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tuple[int, int]], test: int,
@@ -77,6 +97,8 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
         levels = [(RAMP + clock * PERIOD if clock else 0.0, trim.pins(code)[bit]) for clock, code in code_steps]
         lines += pin_source(f"trim{bit}", levels)
 
+    lines += step_window()
+
     lines.append("xdut vdd vss clk vinp vinn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 test bs rosense")
     lines.append("cpin bs vss 20f")
     lines.append(".option " + SIMULATOR_OPTIONS)
@@ -85,6 +107,7 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
         lines.append(f"option temp={temp}")
     lines.append("save " + " ".join(PROBES) + " i(vref) i(vsupply)")
     lines.append(f"tran 0.5n {stop:.6e} 0 {MAXIMUM_STEP}")
+    lines.append("rusage trantime traniter accept")
     lines.append(f"meas tran vref_avg avg i(vref) from={measure_from:.6e} to={stop:.6e}")
     lines.append(f"meas tran supply_avg avg i(vsupply) from={measure_from:.6e} to={stop:.6e}")
     lines.append("set numdgt=15")
@@ -93,7 +116,7 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
     return "\n".join(lines) + "\n"
 
 
-def simulate(name: str, text: str) -> tuple[dict, dict]:
+def simulate(name: str, text: str) -> tuple[dict, dict, dict]:
     """Run one deck in a folder of its own, so that runs may go side by side."""
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
     workdir.mkdir(parents=True, exist_ok=True)
@@ -102,7 +125,7 @@ def simulate(name: str, text: str) -> tuple[dict, dict]:
     log = spice.run(path, workdir, workdir / f"{name}.log")
     figures = spice.read_figures(log)
     table = spice.read_table(workdir / "waves.txt", PROBES)
-    return figures, table
+    return figures, table, spice.read_cost(log)
 
 
 def windows(table: dict, starts: list[tuple[int, float]], vref: float) -> list[float]:

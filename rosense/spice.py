@@ -1,6 +1,8 @@
 import math
+import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +47,29 @@ def read_figures(text: str) -> dict[str, float]:
     return figures
 
 
+COST = {
+    "seconds": re.compile(r"^ngspice CPU seconds = (\S+)", re.MULTILINE),
+    "points": re.compile(r"^Accepted timepoints = (\S+)", re.MULTILINE),
+    "iterations": re.compile(r"^Transient iterations = (\S+)", re.MULTILINE),
+}
+
+
+def read_cost(text: str) -> dict[str, float]:
+    """ngspice's CPU seconds, and the transient's accepted points and iterations."""
+    cost = {}
+    for name, pattern in COST.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SimulationError(f"{len(found)} lines give the transient's {name}, expected one")
+        try:
+            cost[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"the transient's {name} is not a number: {found[0]}") from None
+        if not math.isfinite(cost[name]) or cost[name] <= 0:
+            raise SimulationError(f"the transient's {name} is {found[0]}")
+    return cost
+
+
 def read_table(path, names: list[str]) -> dict[str, np.ndarray]:
     """Read a wrdata file whose columns alternate time and value, one pair per name."""
     path = Path(path)
@@ -87,6 +112,7 @@ def read_table(path, names: list[str]) -> dict[str, np.ndarray]:
 
 
 def run(deck_path, workdir, log_path, timeout_s=3600) -> str:
+    """Run ngspice on one deck and append the CPU seconds its process used to the log."""
     deck_path = Path(deck_path).resolve()
     log_path = Path(log_path).resolve()
     if not deck_path.is_file():
@@ -94,22 +120,28 @@ def run(deck_path, workdir, log_path, timeout_s=3600) -> str:
 
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(
-                ["ngspice", "-b", str(deck_path)],
-                cwd=workdir,
-                stdin=subprocess.DEVNULL,
-                stdout=log,
-                stderr=subprocess.STDOUT,
-                timeout=timeout_s,
-            )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s") from None
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
     except OSError as error:
         raise SimulationError(f"{deck_path.name}: ngspice did not start: {error}") from None
+    # wait4 gives this child's own CPU time, which side-by-side runs would mix
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log_path, "a") as log:
+        log.write(f"\nngspice CPU seconds = {usage.ru_utime + usage.ru_stime:.3f}\n")
 
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck_path.name}: ngspice exited with {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exited with {process.returncode}, see {log_path}")
     for pattern in FAILURES:
         match = pattern.search(text)
         if match:

@@ -21,7 +21,7 @@ def _offsets(name, code_steps, starts, vdd_steps, temp, vref):
     clocks = starts[-1][0] + WINDOW
     first = modulator.RAMP + starts[0][0] * modulator.PERIOD
     text = modulator.deck(0.0, vdd_steps, code_steps, test=1, clocks=clocks, temp=temp, measure_from=first)
-    _, table = modulator.simulate(name, text)
+    _, table, _ = modulator.simulate(name, text)
     return modulator.windows(table, starts, vref)
 
 

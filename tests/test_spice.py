@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -107,6 +108,7 @@ def test_run_good_deck(tmp_path):
     figures = spice.read_figures(log)
     assert figures["vb"] == pytest.approx(1 - np.exp(-3.5), abs=0.02)
     assert figures["error_mv"] == 1.5
+    assert re.search(r"^ngspice CPU seconds = \d+\.\d{3}$", log, re.MULTILINE)
 
 
 def test_run_unknown_subcircuit(tmp_path):
@@ -183,3 +185,20 @@ def test_run_nonzero_exit(tmp_path, monkeypatch):
     (tmp_path / "rc.sp").write_text(RC_DECK)
     with pytest.raises(SimulationError, match="exited with 1"):
         spice.run(tmp_path / "rc.sp", tmp_path, tmp_path / "rc.log", timeout_s=60)
+
+
+def test_cost_known_log():
+    cost = spice.read_cost((CASES / "rusage.log").read_text())
+    assert cost == {"seconds": 12.5, "points": 5399.0, "iterations": 13660.0}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "ngspice CPU seconds = 12.5\nTransient iterations = 13660\n",
+    "ngspice CPU seconds = fast\nTransient iterations = 1\nAccepted timepoints = 1\n",
+    "ngspice CPU seconds = 0\nTransient iterations = 1\nAccepted timepoints = 1\n",
+    "ngspice CPU seconds = 1\nngspice CPU seconds = 2\nTransient iterations = 1\nAccepted timepoints = 1\n",
+])
+def test_cost_missing_or_garbled_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.read_cost(text)

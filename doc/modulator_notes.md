@@ -102,3 +102,44 @@ We then ran full dc decks of about 330 clocks with the windows and 2 ns between 
 Both runs at slow stop 55 ns after the falling clock edge, about 35 ns into phase 2, where no phase edge happens. The integrators are still settling there, so an abrupt change inside an OTA, such as the end of slewing, is the likely trigger, and its time depends on the signal, so no fixed window can cover it. We did not make the windows part of the product, and the whole-modulator runs keep the 0.5 ns step.
 
 This bounds what a step setting can give. At 0.5 ns the quiet part alone sets about 650 points a clock at about two iterations each, which at 1 ms an iteration is already 1.3 CPU s, so 1.5 s a clock needs a step longer than 0.5 ns away from the edges, and these runs show that the kit's MOS model does not converge reliably with one. The cost stays open (signoff/pending, simulation_cost).
+
+### Attempt: one-directional delays and step windows
+
+The runs at slow that stopped 55 ns after a falling clock edge stopped at an internal edge of the clock generator, free1 falling when its starved delay ramp crossed the inverter's threshold in the middle of phase 2. We made each delay fast in the direction that withdraws a phase (doc/clock_phases_notes.md), so every internal edge now falls within 31 ns of a clock edge at slow. The step windows of the attempt above then need to cover only the 40 ns after each clock edge. They are part of the product now, in rosense/modulator.py, as two unconnected capacitors with no connection to the circuit.
+
+We compared settings on scratch decks built by rosense/modulator.py on the circuit before the gap reset and the switched-CMFB change, at tt and +20 mV unless the table says otherwise. They ran side by side with up to eleven other simulations on eight cores, so the CPU seconds read high and the Newton iterations compare better. All runs use reltol 3e-4, abstol 1e-10 and vntol 1e-5 unless the table says otherwise.
+
+| setting | clocks after the ramp | result | Newton iterations | accepted points | CPU s |
+|---|---|---|---|---|---|
+| gear, 0.5 ns everywhere (the landed setting) | 24 | finishes | 69,905 | 24,200 | 90.7 |
+| gear, windows of 102 MHz over 40 ns, 2 ns between | 24 | finishes | 58,295 | 15,475 | 78.7 |
+| trapezoidal, the same windows | 24 | finishes | 42,314 | 10,540 | 58.1 |
+| trapezoidal, the same windows | 48 | finishes | 81,051 | 19,807 | 104.7 |
+| trapezoidal, 0.5 ns everywhere | 24 | finishes | 62,056 | 22,336 | 82.7 |
+| trapezoidal, windows, reltol 1e-3 | 24 | stops at 4.3 µs | | | |
+| trapezoidal, windows, abstol 1e-9, vntol 1e-4 | 48 | finishes | 76,872 | 19,843 | 110.6 |
+| trapezoidal, windows, KLU | 48 | finishes | 80,877 | 19,772 | 110.9 |
+| trapezoidal, windows, 3 ns between | 48 | finishes | 77,274 | 17,646 | 109.7 |
+| trapezoidal, windows of 60 MHz over 34 ns, 3 ns between | 48 | stops 16.3 ns after a rising clock edge | | | |
+| the same with KLU | 48 | stops 18.9 ns after a rising clock edge | | | |
+| the same with trtol 10 | 48 | finishes | 68,172 | 12,917 | 121.5 |
+| trapezoidal, windows, 2 ns between, fast, −45 mV | 72 | stops 16.3 ns after a rising clock edge, at clock 61 | | | |
+| the same with 10 fF on the comparator's set_b and reset_b | 72 | stops 16.3 ns after a rising clock edge, at clock 65 | | | |
+| trapezoidal, windows, 1 ns between, fast, −45 mV | 72 | finishes | 139,519 | 38,835 | 141.3 |
+| gear, windows, 2 ns between, fast, −45 mV | 72 | finishes | 159,314 | 41,422 | 161.0 |
+| gear, windows, 1 ns between, fast, −45 mV | 72 | finishes | 177,849 | 50,807 | 181.1 |
+
+The trapezoidal rule with the windows needs about 1,600 Newton iterations a clock at tt, against about 2,900 for the landed setting, and the tolerance, solver and step changes above each save 5 % or less. Full dc runs of 320 clocks with the trapezoidal windows through `signoff sim` finished at tt (+20 mV) and slow (+45 mV) and stopped at fast (−45 mV). Every trapezoidal failure falls 16 to 19 ns after a rising clock edge, where free1 rises and ends the gap, and the 10 fF on the comparator's fast nodes did not move it, so the comparator's regeneration is not the cause.
+
+We checked the trapezoidal runs against references of 288 clocks at gear, reltol 1e-5 and a 0.2 ns maximum step (about 2,000 CPU s each), taking the window at the 32-clock allowance. At tt the two give the same bits in the window and the same output, 19.915107 mV. At slow they give 44.7920 mV and 44.7987 mV, 6.7 µV apart, over the 5 µV we aim for.
+
+So we chose gear with the windows and 2 ns between them, the setting that finished at every corner in these runs and in the earlier study, and the settling check passes a 32-clock allowance at tt and slow, so the allowance is now 32 clocks. At about 2,000 Newton iterations a clock it is still over the 1.5 CPU s a clock that CI needs, so the cost stays open (signoff/pending, simulation_cost). The next lever is the number of devices that every iteration evaluates, 217 MOS before the gap reset and the CMFB transmission gates.
+
+With the chosen setting, on the circuit with the gap reset and the CMFB transmission gates, `signoff sim signoff/rosense.toml dc` on the schematic gave these runs, two side by side on a machine with three simulations running.
+
+| corner and input | output_mv | error_mv | CPU s a clock | points a clock |
+|---|---|---|---|---|
+| tt, +45 mV | 44.809 | 0.191 | 2.30 | 555 |
+| fast, +20 mV | 19.836 | 0.164 | 2.27 | 553 |
+
+The run at fast and +20 mV, which stopped with the 0.5 ns step, now finishes. A clock costs about 2.3 CPU s against 3.0 to 3.2 s before.
