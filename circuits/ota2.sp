@@ -45,7 +45,7 @@ xswitched_p topp bottom cap_cmim w=3.2u l=3.2u $ 15 fF
 xswitched_n topn bottom cap_cmim w=3.2u l=3.2u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
 * where the low output sits, so every switch is a transmission gate.
-xout_pn topp p1 outp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of ota1's gates, for a third of its capacitance
+xout_pn topp p1 outp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 131 kohm at most with its PMOS at slow, 2.0 ns on 15 fF
 xout_pp topp p1_b outp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_nn topn p1 outn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xout_np topn p1_b outn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
