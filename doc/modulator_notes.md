@@ -102,3 +102,44 @@ We then ran full dc decks of about 330 clocks with the windows and 2 ns between 
 Both runs at slow stop 55 ns after the falling clock edge, about 35 ns into phase 2, where no phase edge happens. The integrators are still settling there, so an abrupt change inside an OTA, such as the end of slewing, is the likely trigger, and its time depends on the signal, so no fixed window can cover it. We did not make the windows part of the product, and the whole-modulator runs keep the 0.5 ns step.
 
 This bounds what a step setting can give. At 0.5 ns the quiet part alone sets about 650 points a clock at about two iterations each, which at 1 ms an iteration is already 1.3 CPU s, so 1.5 s a clock needs a step longer than 0.5 ns away from the edges, and these runs show that the kit's MOS model does not converge reliably with one. The cost stays open (signoff/pending, simulation_cost).
+
+## Reference load that followed the bitstream
+
+The reference current of the dc runs at tt was 1.090 µA at 0 mV and 1.46 µA at ±45 mV, where the plan asks for the same load at every input (design review, third review, finding 16).
+
+### Cause
+
+In the gap after phase 2 both top-plate switches of each integrator were open. When the gap switch pulled a 1-bit DAC bottom plate from vref to vss, the floating top plate followed it down by about 86 mV, and only the charge held by the top plate's other capacitance, about a sixth of Cr·vref, left the capacitor. On a clock whose d repeats, each side's reference phase starts from a plate that the previous clock left at vss. On a clock whose d toggles, one side starts from the plate that the previous phase 2 left at vref, so that side draws almost nothing. The dc bench now prints vref_pattern_pct, the difference between the mean reference charge on clocks where d toggles and on clocks where it repeats, in percent of their mean. A clock runs from one rising edge of clk to the next, and it is classed by bs at its own falling edge and at the one before, since the comparator decides in the gap at its start and the DAC phases use that decision in its phase 1 and phase 2. At 0 mV the bitstream is the idle tone and every clock toggles, so the figure is not defined there and the row vref_pattern leaves that input out.
+
+### Fix
+
+The top plates are now held at vcmi through the gap as well as in phase 1. A second NMOS beside each common-mode switch is gated by gap, 4 µm wide in the first integrator and 1 µm in the second, as wide as the phase-1 switch beside it, since it carries the same charge. The summing-node switches are open in the gap, so the charge that each clock feeds back is unchanged.
+
+The new switch must never conduct together with a summing-node switch, or it would short the summing node to vcmi. We checked this in scratch copies of the dc deck at +45 mV, 96 clocks at each corner, with gap, p1e and p2e saved. Over the 70 gaps of each run:
+
+| corner | p2e below 10 % of vdd to gap above 10 % | gap and p1e both above 10 % |
+|---|---|---|
+| tt | 3.45 ns | 1.00 to 1.05 ns |
+| slow | 5.57 ns | 1.46 to 1.50 ns |
+| fast | 2.53 ns | 0.82 to 0.87 ns |
+
+The gap overlaps the start of p1e by about a nanosecond, which is harmless, since both switches then hold the top plate at vcmi.
+
+### Results
+
+From `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=...` on the schematic.
+
+| circuit | vin | vref_ua | vref_pattern_pct | charge on toggling clocks | charge on repeating clocks | error_mv |
+|---|---|---|---|---|---|---|
+| before | +45 mV | 1.4632 | 46.772 | 0.35455 pC | 0.57100 pC | 0.193 |
+| after | +45 mV | 1.5011 | 0.029 | 0.48857 pC | 0.48871 pC | 0.188 |
+| after | +20 mV | stops on 'timestep too small' at 53.76 µs | | | | |
+| after | 0 mV | 1.5009 | not defined | | | 0 |
+| after | −20 mV | 1.5012 | 0.034 | 0.48861 pC | 0.48878 pC | 0.086 |
+| after | −45 mV | 1.5012 | 0.009 | 0.48863 pC | 0.48868 pC | 0.172 |
+
+The run at +20 mV stopped on 'timestep too small' at 53.76 µs, 5.0 ns after a rising clock edge, where gap rises and the new switches close. Every tt run of the landed circuit reached its window in CI, so the added switching at the gap edge has likely moved one of the stops described in Known traps, section 'Why whole-modulator runs stop on timestep too small', to tt. It stays open with the simulator settings.
+
+The scratch runs above, with the window from clock 32, read vref_pattern_pct of 0.019 % at tt, 0.027 % at slow and 0.116 % at fast, with 1.501, 1.645 and 1.375 µA.
+
+The reference load is now the same at every input, but it is 13 % below 2·fs·vref·(Cr1 + C2r), 1.725 µA with the drawn 2.406 pF and 0.401 pF. The charge that the returning capacitors dump into vcmi in the gap pulls vcmi down by about 27 mV at tt, and it recovers by 32 mV during phase 1. The top plate of the capacitor that goes to vref in phase 1 rises with it, so the reference gives (Cr1 + C2r)·(vref − 32 mV) on that side, and the bias divider gives the rest. The same happens on every clock, so it neither follows the bitstream nor changes the charge fed back, which is set by the plate voltages at the ends of phase 1 and phase 2. With vcmi driven from an ideal 0.2·vdd through 10 Ω in a scratch copy, the run at tt and +45 mV reads 1.771 µA with 0.023 %, which is 2·fs·vref·(Cr1 + C2r) plus the bottom plates' wiring and junctions.
