@@ -54,6 +54,36 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - Measuring the trim DAC bit by bit misses the step at the sign change, where a fixed coupling from the toggled node adds +δ for positive codes and −δ for negative ones.
      - The trim_dac bench measures every complete code from −63 to +63, so the steps from −1 to 0 and from 0 to +1 enter step_uv and min_step_uv.
      - trim_step and trim_monotonic on the schematic, tests/test_trim_dac.py; on the extracted core once integrator1 is drawn
+   * - 15
+     - high
+     - The clock generator's starved delays set off internal edges in the middle of a phase (free1 58 ns after the falling clock edge at slow), which the step control can't see, so runs with a step longer than 0.5 ns stopped on 'timestep too small', and the 0.5 ns step cost 3.0 to 3.2 CPU s a clock.
+     - Each delay is fast in the direction that withdraws a phase, so every internal edge falls within 31 ns of a clock edge at slow. The step is held short only over the 40 ns after each clock edge by two unconnected capacitors driven in quadrature, with gear and 2 ns between, and the start-up allowance is 32 clocks. A clock now costs about 2.3 CPU s, still over the 1.5 s that CI needs, and the run at slow and −20 mV still stops at an edge inside a window, so simulation_cost, function, offset_trimmed and offset_drift stay in signoff/pending.
+     - clock_phases.latest_edge_ns (row clock_latest_edge), dc at every corner, cpu_s_per_clock and points_per_clock of each dc run, doc/modulator_notes.md
+   * - 16
+     - high
+     - In the gap both top plates floated, so the 1-bit DAC's return to vss removed only about a sixth of Cr's charge and the reference charge followed the bitstream (47 % between toggling and repeating clocks at tt).
+     - The common-mode switch of each integrator also closes on gap, through a second NMOS as wide as the phase-1 switch. The reference pattern is now under 0.3 % at every corner, and vref_ua is the same at every input, but 13 % under 2·fs·vref·(Cr1 + C2r), since vcmi dips in the gap (vref_load in signoff/pending).
+     - dc.vref_pattern_pct (row vref_pattern, at ±20 and ±45 mV, since at 0 mV every clock toggles), dc.vref_ua, tests/test_reference.py
+   * - 17
+     - high
+     - ota1's and ota2's CMFB switches were lone PMOS, whose resistance reaches megohms below mid-supply at slow, so the low output's sample never settled.
+     - Every CMFB switch is a transmission gate. The worst output common-mode error at slow fell from 122 mV to 11.1 mV. What remains is the CMFB's built-in offset and the switches' charge, so cmfb_error stays in signoff/pending. ota1_ac and ota2_ac stay met.
+     - cmfb.cm_error_mv (row cmfb_error), ota1_ac, ota2_ac, tests/test_cmfb.py
+   * - 18
+     - medium
+     - trim_step read 286 µV at slow on mismatch sample 1 while the others read 177 to 188 µV.
+     - Not yet repaired. trim_step stays in signoff/pending with its figure.
+     - trim_step at slow on the four-sample set
+   * - 19
+     - low
+     - A new user could not run the README: `make typ && make test` exited 2 after the dc runs because model_agreement is judged on the dc bench, and `make trim SEED=4` stopped at once.
+     - The README puts the tests first. The make targets are not yet changed.
+     - a fresh clone following the README
+   * - 20
+     - low
+     - The comparator bench loaded each input with 1 pF, about seven times v2's own capacitance, so it showed a seventh of the kickback.
+     - The bench loads each input with v2's estimated 0.15 pF behind ota2's 12 kΩ output resistance in the gap and prints the kickback at v2: 7 to 16 mV common mode and about 2.4 mV differential, with no failed decision at any corner.
+     - comparator bench at tt, slow and fast
 
 Findings covered later
 ----------------------

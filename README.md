@@ -46,11 +46,11 @@ Every figure below comes from the schematic, in the run of `.ci/run` in a fresh 
 | dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
 | sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
 
-The whole modulator decodes within 0.2 mV of every input at tt and slow. At fast the runs at −45, −20, 0 and +45 mV decode within 0.40 mV, now that the comparator is clocked by gap, and the run at +20 mV stops on 'timestep too small' 3.7 ns after a rising clock edge (doc/modulator_notes.md). dc.vref_ua reads 1.090 µA at 0 mV, 1.302 and 1.310 µA at ±20 mV and 1.458 and 1.463 µA at ±45 mV at tt, so the reference load still depends on the bitstream, against the plan. signoff/pending lists every row and part that is not met or not built, with its reason.
+The figures in the table above come from the CI run before the clock generator, step and gap-reset changes. After them, `signoff sim signoff/rosense.toml dc --corner tt,slow,fast --samples 0` on the schematic gave errors of 0 to 0.19 mV at tt, 0 to 0.20 mV at slow and 0 to 0.39 mV at fast, and the run at slow and −20 mV stopped on 'timestep too small' 19.4 ns after a falling clock edge (doc/modulator_notes.md). dc.vref_ua is now the same at every input, 1.494 µA at tt, 1.645 to 1.647 µA at slow and 1.364 to 1.366 µA at fast, and vref_pattern_pct is at most 0.27 %. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 ## Simulation cost
 
-A whole-modulator clock (217 MOS) takes 3.0 to 3.2 CPU seconds on one thread, with about 850 time points and 2,650 Newton iterations a clock. We measured it on scratch copies of the dc deck at tt over 320 clocks each. The cost is set by the 0.5 ns maximum step, which every whole-modulator run needs so that ngspice does not stop on 'timestep too small' (doc/modulator_notes.md). The locked rows need about 31,000 whole-modulator clocks and CI has 120 minutes on 8 cores, so a clock must cost under 1.5 s. At twice that, a trim run of about 2,200 clocks takes close to two hours, so the trim bench stops its runs after 10 minutes to keep CI within its time, and the cost stays open (signoff/pending, simulation_cost). In scratch runs, a step held short only near the clock edges and 2 ns elsewhere saved 19 % of the iterations, but two runs at slow stopped 55 ns after a falling clock edge, where no phase switches, so the runs keep the 0.5 ns step (doc/modulator_notes.md). With these settings the whole run of .ci/run in a fresh clone took 69 minutes on 8 cores, nearly all of it (4,140 s) in the spec check.
+Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges now all fall, and uses 2 ns between (doc/modulator_notes.md). The dc bench prints each run's CPU seconds and accepted time points per clock. In the fifteen dc runs above a clock cost 2.31 to 2.42 CPU s on one thread, with about 555 time points, against 3.0 to 3.2 s and 850 points with the earlier 0.5 ns step everywhere. The locked rows need about 32,000 whole-modulator clocks and CI has 110 minutes on 8 cores, so a clock must cost under 1.5 s, and the cost stays open (signoff/pending, simulation_cost). At 2.3 s a trim run's longest chain of about 1,730 clocks takes about an hour, and twelve of them would take CI past its time, so the trim bench keeps a 10-minute limit.
 
 ## Tools
 
@@ -62,7 +62,7 @@ On a fresh machine with the tools above:
 
 ```
 python3 -m pip install -r requirements.txt
-make typ && make test
+make test && make typ
 ```
 
 | target | does |

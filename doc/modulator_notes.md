@@ -144,6 +144,14 @@ With the chosen setting, on the circuit with the gap reset and the CMFB transmis
 
 The run at fast and +20 mV, which stopped with the 0.5 ns step, now finishes. A clock costs about 2.3 CPU s against 3.0 to 3.2 s before.
 
+We then ran all fifteen dc points with `signoff sim signoff/rosense.toml dc --corner tt,slow,fast --samples 0 -j 7` on the same circuit, seven side by side. Fourteen finish at 2.31 to 2.42 CPU s a clock. The run at slow and −20 mV stops on 'timestep too small' at 67.6 µs, 19.4 ns after a falling clock edge, inside a window, where free2 ends the non-overlap after phase 1 and starts phase 2. So an edge that a slow delay ramp sets off can still stop a run when the step is half a nanosecond, and the function row stays open at slow.
+
+| corner | −45 mV | −20 mV | 0 mV | +20 mV | +45 mV | vref_ua |
+|---|---|---|---|---|---|---|
+| tt, error_mv | 0.169 | 0.074 | 0 | 0.083 | 0.191 | 1.494 at every input |
+| slow, error_mv | 0.201 | stops | 0 | 0.095 | 0.203 | 1.645 to 1.647 |
+| fast, error_mv | 0.392 | 0.173 | 0 | 0.164 | 0.388 | 1.364 to 1.366 |
+
 ## Reference load that followed the bitstream
 
 The reference current of the dc runs at tt was 1.090 µA at 0 mV and 1.46 µA at ±45 mV, where the plan asks for the same load at every input (design review, third review, finding 16).
