@@ -77,8 +77,8 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
    * - 19
      - low
      - A new user could not run the README: `make typ && make test` exited 2 after the dc runs because model_agreement is judged on the dc bench, and `make trim SEED=4` stopped at once.
-     - The README puts the tests first. The make targets are not yet changed.
-     - a fresh clone following the README
+     - The README puts the tests first and says what the machine must have and what .ci/run installs. `make typ` ends with rosense/typical.py, which reads the printed figures against function_typ's limit and says that model_agreement waits for the model. `make trim SEED=4` runs samples 1 to 4, which `signoff sim` accepts, and prints sample 4. `make signoff` stops at the first configuration that fails.
+     - tests/test_typical.py; a fresh clone following the README was not repeated
    * - 20
      - low
      - The comparator bench loaded each input with 1 pF, about seven times v2's own capacitance, so it showed a seventh of the kickback.

@@ -58,24 +58,26 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 ## Use
 
-On a fresh machine with the tools above:
+The machine must already have ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and `signoff`. On a fresh clone, these two commands set up the Python packages, run the tests first and then the typical dc runs:
 
 ```
 python3 -m pip install -r requirements.txt
 make test && make typ
 ```
 
+`make typ` runs the five dc inputs at tt side by side. Each run is 288 clocks after the supply ramp, about 12 minutes at the 2.3 CPU s a clock of the dc runs above, so with five free cores `make typ` takes about as long as one run. It writes the runs under build/typ and its printout to build/typ.log, and then says plainly whether function_typ is met. `signoff sim` also judges model_agreement on the dc runs, which waits for the model, so its own verdict there is not the one to read. A run that stops or prints no figure never reads as met, and `make typ` then exits non-zero.
+
 | target | does |
 |---|---|
-| `make typ` | the whole modulator at tt at −45, −20, 0, +20 and +45 mV, printing each sinc3-weighted output |
+| `make test` | the product code's tests (pytest) |
+| `make typ` | the whole modulator at tt at −45, −20, 0, +20 and +45 mV, printing each sinc3-weighted output and the verdict on function_typ |
 | `make corners` | the same at slow and fast with the four-sample mismatch set |
-| `make trim SEED=4` | the production trim procedure on mismatch sample 4 |
+| `make trim SEED=4` | the production trim procedure on mismatch samples 1 to 4 side by side (signoff sim takes no single sample), printing sample 4's figures |
 | `make blocks` | the block benches at tt, slow and fast |
 | `make ota1-offset` | ota1's offset and its change from 27 to 0 and 100 C over 30 mismatch samples |
-| `make test` | the product code's tests (pytest) |
-| `make signoff` | `signoff run` on every configuration |
+| `make signoff` | `signoff run` on every configuration, stopping at the first that fails |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
+CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
 ## Layout of the repository
 
