@@ -43,7 +43,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - low
      - A reference load that depends on the bitstream. A DAC bottom plate that ends phase 2 at vref draws nothing in the next cycle, so the reference current changes with the input.
      - Every 1-bit DAC bottom plate returns to vss in the gap after phase 2, so each side draws one Cr1·vref per clock.
-     - dc.vref_ua at every dc input. It is not yet equal: 1.090 µA at 0 mV, 1.302 and 1.310 µA at ±20 mV and 1.458 and 1.463 µA at ±45 mV at tt on the schematic in CI, so the finding stays open in signoff/pending as vref_load.
+     - dc.vref_ua at every dc input. With the return alone it was not equal (1.090 µA at 0 mV and 1.46 µA at ±45 mV at tt), since the top plates floated in the gap. Finding 16's top-plate hold made it equal at every input, and vref_load stays in signoff/pending only for its level.
    * - 13
      - medium
      - error_mv as a signed difference with only an upper limit. With bs stuck at 0 every error is negative and both function rows pass with a dead modulator.
