@@ -50,7 +50,7 @@ The figures in the table above come from the CI run before the clock generator, 
 
 ## Simulation cost
 
-Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges now all fall, and uses 2 ns between (doc/modulator_notes.md). The dc bench prints each run's CPU seconds and accepted time points per clock. In the fifteen dc runs above a clock cost 2.31 to 2.42 CPU s on one thread, with about 555 time points, against 3.0 to 3.2 s and 850 points with the earlier 0.5 ns step everywhere. The locked rows need about 32,000 whole-modulator clocks and CI has 110 minutes on 8 cores, so a clock must cost under 1.5 s, and the cost stays open (signoff/pending, simulation_cost). At 2.3 s a trim run's longest chain of about 1,730 clocks takes about an hour, and twelve of them would take CI past its time, so the trim bench keeps a 10-minute limit.
+Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges now all fall, and uses 2 ns between (doc/modulator_notes.md). The dc bench prints each run's CPU seconds and accepted time points per clock. In the fifteen dc runs above, seven side by side, a clock cost 2.31 to 2.42 CPU s on one thread, with about 555 time points, against 3.0 to 3.2 s and 850 points with the earlier 0.5 ns step everywhere. In CI, with every core busy, the same runs cost 2.78 to 3.10 CPU s a clock with the same points, so the CPU seconds of one run depend on how loaded the machine is, and the points a clock are the steadier measure. The locked rows need about 32,000 whole-modulator clocks and CI has 110 minutes on 8 cores, so a clock must cost under 1.5 s, and the cost stays open (signoff/pending, simulation_cost). At 2.3 s a trim run's longest chain of about 1,730 clocks takes about an hour, and twelve of them would take CI past its time, so the trim bench keeps a 10-minute limit.
 
 ## Tools
 
