@@ -72,7 +72,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
    * - 18
      - medium
      - trim_step read 286 µV at slow on mismatch sample 1 while the others read 177 to 188 µV.
-     - Not yet repaired. trim_step stays in signoff/pending with its figure.
+     - Not yet repaired: the measurement on two pairs of opposite d order is not in the product yet. In the last CI run, after the clock generator and CMFB changes, trim_step read 222.0 µV at slow on sample 1 and 216.8 µV on sample 4, and it stays in signoff/pending.
      - trim_step at slow on the four-sample set
    * - 19
      - low
