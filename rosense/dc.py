@@ -43,6 +43,7 @@ def main() -> int:
     print(f"supply_ua = {abs(figures['supply_avg']) * 1e6:.6f}")
     print(f"cpu_s_per_clock = {cost['seconds'] / clocks:.3f}")
     print(f"points_per_clock = {cost['points'] / clocks:.1f}")
+    print(f"iterations_per_clock = {cost['iterations'] / clocks:.1f}")
     return 0
 
 

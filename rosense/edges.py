@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rosense.sinc3 import crossings
 from rosense.spice import SimulationError, read_table
 
 TABLE = "edges.txt"
@@ -20,19 +21,11 @@ VECTORS = [
 SKIP_EDGES = 6
 
 
-def crossings(time: np.ndarray, value: np.ndarray, level: float) -> np.ndarray:
-    """Times at which value crosses level in either direction, interpolated."""
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def latest_edges(table: dict) -> dict[str, float]:
     """Each node's latest crossing of mid-supply after the clock edge before it, in s."""
     time = table["time"]
     level = table["v(vdd)"][-1] / 2
-    edges = crossings(time, table["v(clk)"], level)
+    edges = crossings(time, table["v(clk)"], level, "both")
     if len(edges) <= SKIP_EDGES + 2:
         raise SimulationError(f"{len(edges)} clock edges, too few to measure")
     first = edges[SKIP_EDGES]
@@ -40,7 +33,7 @@ def latest_edges(table: dict) -> dict[str, float]:
     for name, values in table.items():
         if name in ("time", "v(clk)", "v(vdd)"):
             continue
-        times = crossings(time, values, level)
+        times = crossings(time, values, level, "both")
         times = times[(times >= first) & (times < edges[-1])]
         if len(times):
             before = edges[np.searchsorted(edges, times, side="right") - 1]

@@ -105,7 +105,7 @@ def deck(vin: float, vdd_steps: list[tuple[float, float]], code_steps: list[tupl
     lines += [".control", "set num_threads=1"]
     if temp is not None:
         lines.append(f"option temp={temp}")
-    lines.append("save " + " ".join(PROBES) + " i(vref) i(vsupply)")
+    lines.append("save " + " ".join(PROBES) + " i(vsupply)")
     lines.append(f"tran 0.5n {stop:.6e} 0 {MAXIMUM_STEP}")
     lines.append("rusage trantime traniter accept")
     lines.append(f"meas tran vref_avg avg i(vref) from={measure_from:.6e} to={stop:.6e}")

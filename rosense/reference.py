@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rosense.sinc3 import crossings
 from rosense.spice import SimulationError
 
 # fewest clocks of each kind that give a mean
@@ -19,16 +20,6 @@ class Pattern:
     toggle: float
     repeat: float
     clocks: int
-
-
-def crossings(time: np.ndarray, signal: np.ndarray, threshold: float, rising: bool) -> np.ndarray:
-    """Interpolated times at which signal crosses threshold in one direction."""
-    if rising:
-        found = np.nonzero((signal[:-1] < threshold) & (signal[1:] >= threshold))[0]
-    else:
-        found = np.nonzero((signal[:-1] >= threshold) & (signal[1:] < threshold))[0]
-    fraction = (threshold - signal[found]) / (signal[found + 1] - signal[found])
-    return time[found] + fraction * (time[found + 1] - time[found])
 
 
 def pattern(table: dict, first: float, vdd: float) -> Pattern:
@@ -51,9 +42,9 @@ def pattern(table: dict, first: float, vdd: float) -> Pattern:
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise SimulationError("reference pattern: time does not increase")
 
-    rising = crossings(time, clk, vdd / 2, rising=True)
+    rising = crossings(time, clk, vdd / 2, "rising")
     rising = rising[rising >= first]
-    falling = crossings(time, clk, vdd / 2, rising=False)
+    falling = crossings(time, clk, vdd / 2, "falling")
     if len(rising) < 2:
         raise SimulationError(f"reference pattern: {len(rising)} rising clock edges after {first:.4g} s")
 

@@ -23,6 +23,21 @@ def decode(bits, full_scale) -> float:
     return float(full_scale * np.dot(weights(), levels))
 
 
+def crossings(time: np.ndarray, signal: np.ndarray, threshold: float, direction: str) -> np.ndarray:
+    """Interpolated times at which signal crosses threshold: "rising", "falling" or "both"."""
+    above = signal >= threshold
+    changes = above[1:] != above[:-1]
+    if direction == "rising":
+        changes &= above[1:]
+    elif direction == "falling":
+        changes &= above[:-1]
+    elif direction != "both":
+        raise ValueError(f"no crossing direction {direction}")
+    found = np.nonzero(changes)[0]
+    fraction = (threshold - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
 def clock_samples(time, clk, signal, threshold) -> np.ndarray:
     """Value of signal at each falling crossing of clk through threshold."""
     time = np.asarray(time, dtype=float)
@@ -37,10 +52,7 @@ def clock_samples(time, clk, signal, threshold) -> np.ndarray:
     if np.any(np.diff(time) <= 0):
         raise SimulationError("time does not increase")
 
-    falling = np.nonzero((clk[:-1] >= threshold) & (clk[1:] < threshold))[0]
-    fraction = (clk[falling] - threshold) / (clk[falling] - clk[falling + 1])
-    edges = time[falling] + fraction * (time[falling + 1] - time[falling])
-    return np.interp(edges, time, signal)
+    return np.interp(crossings(time, clk, threshold, "falling"), time, signal)
 
 
 def bits(time, clk, bs, vdd) -> np.ndarray:

@@ -114,3 +114,13 @@ def test_bits_undecided():
     bs[4:8] = 0.6
     with pytest.raises(SimulationError, match="clock 1"):
         sinc3.bits(time, clk * 1.2, bs, 1.2)
+
+
+def test_crossings_by_direction():
+    time = np.arange(0.0, 10.0)
+    signal = np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1], dtype=float)
+    assert sinc3.crossings(time, signal, 0.5, "rising") == pytest.approx([0.5, 2.5, 4.5, 6.5, 8.5])
+    assert sinc3.crossings(time, signal, 0.5, "falling") == pytest.approx([1.5, 3.5, 5.5, 7.5])
+    assert len(sinc3.crossings(time, signal, 0.5, "both")) == 9
+    with pytest.raises(ValueError):
+        sinc3.crossings(time, signal, 0.5, "up")
