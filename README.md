@@ -46,7 +46,7 @@ Every figure below comes from the schematic, in the run of `.ci/run` in a fresh 
 | dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
 | sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
 
-The figures in the table above come from the CI run before the clock generator, step and gap-reset changes. After them, `signoff sim signoff/rosense.toml dc --corner tt,slow,fast --samples 0` on the schematic gave errors of 0 to 0.19 mV at tt, 0 to 0.20 mV at slow and 0 to 0.39 mV at fast, and the run at slow and −20 mV stopped on 'timestep too small' 19.4 ns after a falling clock edge (doc/modulator_notes.md). dc.vref_ua is now the same at every input, 1.494 µA at tt, 1.645 to 1.647 µA at slow and 1.364 to 1.366 µA at fast, and vref_pattern_pct is at most 0.27 %. The run of `.ci/run` on a fresh clone after these changes took 89 minutes on 8 cores (spec check 5,184 s) and ended SIGNOFF FAIL, since three rows without a pending entry gave no figure: the trim_dac run at fast on mismatch sample 4 stopped on 'timestep too small', which leaves trim_monotonic and trim_range unmeasured there, and the dc run at slow and −20 mV, which leaves vref_pattern unmeasured there. Those three now stand in signoff/pending, and .ci/run has not been run again since. In that run power read 155.0 µW, clock_latest_edge 18.1 to 31.1 ns, cmfb_error 11.0 mV at slow, and trim_step 173.6 to 184.6 µV at tt and fast and 194.2 to 222.0 µV at slow. signoff/pending lists every row and part that is not met or not built, with its reason.
+The figures in the table above come from the CI run before the clock generator, step and gap-reset changes. After them, `signoff sim signoff/rosense.toml dc --corner tt,slow,fast --samples 0` on the schematic gave errors of 0 to 0.19 mV at tt, 0 to 0.20 mV at slow and 0 to 0.39 mV at fast, and the run at slow and −20 mV stopped on 'timestep too small' 19.4 ns after a falling clock edge (doc/modulator_notes.md). dc.vref_ua is now the same at every input, 1.494 µA at tt, 1.645 to 1.647 µA at slow and 1.364 to 1.366 µA at fast, and vref_pattern_pct is at most 0.27 %. The run of `.ci/run` on a fresh clone after these changes took 89 minutes on 8 cores (spec check 5,184 s) and ended SIGNOFF FAIL, since three rows without a pending entry gave no figure: the trim_dac run at fast on mismatch sample 4 stopped on 'timestep too small', which leaves trim_monotonic and trim_range unmeasured there, and the dc run at slow and −20 mV, which leaves vref_pattern unmeasured there. Those three now stand in signoff/pending. The next run of `.ci/run` on a fresh clone, with them listed, ended SIGNOFF OPEN with exit 0 after 81 minutes (4,883 s) on 8 cores. In that run power read 155.0 µW, clock_latest_edge 18.1 to 31.1 ns, cmfb_error 11.0 mV at slow, and trim_step 173.6 to 184.6 µV at tt and fast and 194.2 to 222.0 µV at slow. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 ## Simulation cost
 
