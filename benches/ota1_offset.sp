@@ -21,7 +21,7 @@ xwire_on outn 0 cparasitic c=30f
 * COMMON-MODE FEEDBACK AT DC
 * The switched-capacitor loop leaves its control node without a DC path. It is
 * driven to the level at which the switched capacitors move no charge.
-ecmfb xota.feedback 0 vol='v(ib1) + (v(outp) + v(outn)) / 2 - v(vcmo)'
+ecmfb xota.feedback 0 vol='v(xota.reference) + (v(outp) + v(outn)) / 2 - v(vcmo)'
 
 .control
 set num_threads=1

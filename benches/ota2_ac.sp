@@ -49,10 +49,10 @@ rtail tail 0 1e9
 * that the loop can be opened between them.
 * The summing nodes and the CMFB control have no DC path in the circuit, so each
 * gets a 1e12 H inductor, a short for gate current and open far below 1 Hz: the
-* summing nodes to vcmi, and the control to ib + vout_cm - vcmo through a 1 s
-* low-pass. That is the level at which the switched capacitors move no charge
-* from cycle to cycle, so the operating point is the one the switched circuit
-* settles to.
+* summing nodes to vcmi, and the control to reference + vout_cm - vcmo through a
+* 1 s low-pass. That is the level at which the switched capacitors move no
+* charge from cycle to cycle, so the operating point is the one the switched
+* circuit settles to.
 vdd vdd 0 {vdd}
 
 * DIFFERENTIAL, PHASE 1 AND PHASE 2
@@ -71,7 +71,7 @@ ldn_1 yn_1 vcmi_1 1e12
 lcm_1 xota_1.feedback filter_1 1e12
 cfilter_1 filter_1 0 1
 rfilter_1 filter_1 settle_1 1e6
-ecm_1 settle_1 0 vol='v(ib_1) + (v(outp_1) + v(outn_1)) / 2 - v(vcmo_1)'
+ecm_1 settle_1 0 vol='v(xota_1.reference) + (v(outp_1) + v(outn_1)) / 2 - v(vcmo_1)'
 
 iib_2 ib_2 0 5u
 vcmi_2 vcmi_2 0 {0.2 * vdd}
@@ -88,14 +88,14 @@ ldn_2 yn_2 vcmi_2 1e12
 lcm_2 xota_2.feedback filter_2 1e12
 cfilter_2 filter_2 0 1
 rfilter_2 filter_2 settle_2 1e6
-ecm_2 settle_2 0 vol='v(ib_2) + (v(outp_2) + v(outn_2)) / 2 - v(vcmo_2)'
+ecm_2 settle_2 0 vol='v(xota_2.reference) + (v(outp_2) + v(outn_2)) / 2 - v(vcmo_2)'
 
 * COMMON MODE, PHASE 1 AND PHASE 2
 iib_3 ib_3 0 5u
 vcmi_3 vcmi_3 0 {0.2 * vdd}
 vcmo_3 vcmo_3 0 {vdd / 2}
-xcore3 vdd 0 inp_3 inn_3 outp_3 outn_3 ib_3 feedbackx_3 ota2_core
-xcmfb3 vdd 0 outp_3 outn_3 vcmo_3 ib_3 feedbacky_3 vdd 0 0 vdd ota2_cmfb
+xcore3 vdd 0 inp_3 inn_3 outp_3 outn_3 ib_3 feedbackx_3 reference_3 ota2_core
+xcmfb3 vdd 0 outp_3 outn_3 vcmo_3 reference_3 feedbacky_3 vdd 0 0 vdd ota2_cmfb
 xnet3 vdd inp_3 inn_3 outp_3 outn_3 vcmi_3 vcmo_3 vdd 0 0 vdd network2
 vcm_3 feedbackx_3 feedbacky_3 dc 0 ac 0
 icm_3 0 feedbackx_3 dc 0 ac 0
@@ -104,13 +104,13 @@ ldn_3 inn_3 vcmi_3 1e12
 lcm_3 feedbackx_3 filter_3 1e12
 cfilter_3 filter_3 0 1
 rfilter_3 filter_3 settle_3 1e6
-ecm_3 settle_3 0 vol='v(ib_3) + (v(outp_3) + v(outn_3)) / 2 - v(vcmo_3)'
+ecm_3 settle_3 0 vol='v(reference_3) + (v(outp_3) + v(outn_3)) / 2 - v(vcmo_3)'
 
 iib_4 ib_4 0 5u
 vcmi_4 vcmi_4 0 {0.2 * vdd}
 vcmo_4 vcmo_4 0 {vdd / 2}
-xcore4 vdd 0 inp_4 inn_4 outp_4 outn_4 ib_4 feedbackx_4 ota2_core
-xcmfb4 vdd 0 outp_4 outn_4 vcmo_4 ib_4 feedbacky_4 0 vdd vdd 0 ota2_cmfb
+xcore4 vdd 0 inp_4 inn_4 outp_4 outn_4 ib_4 feedbackx_4 reference_4 ota2_core
+xcmfb4 vdd 0 outp_4 outn_4 vcmo_4 reference_4 feedbacky_4 0 vdd vdd 0 ota2_cmfb
 xnet4 vdd inp_4 inn_4 outp_4 outn_4 vcmi_4 vcmo_4 0 vdd vdd 0 network2
 vcm_4 feedbackx_4 feedbacky_4 dc 0 ac 0
 icm_4 0 feedbackx_4 dc 0 ac 0
@@ -119,7 +119,7 @@ ldn_4 inn_4 vcmi_4 1e12
 lcm_4 feedbackx_4 filter_4 1e12
 cfilter_4 filter_4 0 1
 rfilter_4 filter_4 settle_4 1e6
-ecm_4 settle_4 0 vol='v(ib_4) + (v(outp_4) + v(outn_4)) / 2 - v(vcmo_4)'
+ecm_4 settle_4 0 vol='v(reference_4) + (v(outp_4) + v(outn_4)) / 2 - v(vcmo_4)'
 
 .control
 set num_threads=1

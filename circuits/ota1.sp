@@ -1,11 +1,11 @@
 .subckt ota1 vdd vss inp inn outp outn ib vcmo p1 p1_b p2 p2_b
 * The core and its CMFB are separate subcircuits, so that the AC bench can
 * open the common-mode loop between them.
-xcore vdd vss inp inn outp outn ib feedback ota1_core
-xcmfb vdd vss outp outn vcmo ib feedback p1 p1_b p2 p2_b ota1_cmfb
+xcore vdd vss inp inn outp outn ib feedback reference ota1_core
+xcmfb vdd vss outp outn vcmo reference feedback p1 p1_b p2 p2_b ota1_cmfb
 .ends ota1
 
-.subckt ota1_core vdd vss inp inn outp outn ib control
+.subckt ota1_core vdd vss inp inn outp outn ib control reference
 
 * BIAS
 xdiode ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 um fingers, matched by every PMOS mirror
@@ -28,19 +28,32 @@ xncasc_p outp ncasc foldp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u 
 xncasc_n outn ncasc foldn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpcasc_p outp pcasc sourcep vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xpcasc_n outn pcasc sourcen vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xsource_p sourcep control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA at the bias gate voltage, so the CMFB settles near its reference
+xsource_p sourcep control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA as in the replica that sets the CMFB reference
 xsource_n sourcen control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* CMFB REFERENCE
+* A replica of one output half, whose source gate settles where that half
+* balances with its output near vcmo, so the CMFB no longer carries the offset
+* between the sources and the diode at ib. It repeats every finger, since
+* narrower or longer fingers miss the half's current by tens of percent.
+xreplica_source replica_source reference vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xreplica_pcasc reference pcasc replica_source vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xreplica_ncasc reference ncasc replica_fold vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=42u l=4u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u $ 35 uA
+xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ half the tail, 25 uA
+* diode-connected, so the replica tail sits near the summing nodes' level above the fold
+xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 .ends ota1_core
 
-.subckt ota1_cmfb vdd vss outp outn vcmo ib control p1 p1_b p2 p2_b
+.subckt ota1_cmfb vdd vss outp outn vcmo reference control p1 p1_b p2 p2_b
 
 * SENSE CAPACITORS
 xsense_p outp control cap_cmim w=11u l=11u $ 180 fF, which also loads the output for the phase-1 margin
 xsense_n outn control cap_cmim w=11u l=11u
 
 * SWITCHED CAPACITORS
-* Charged to vcmo - ib in phase 2 and shared with the sense capacitors in
-* phase 1, so the control settles at ib + vout_cm - vcmo.
+* Charged to vcmo - reference in phase 2 and shared with the sense capacitors
+* in phase 1, so the control settles at reference + vout_cm - vcmo.
 xswitched_p topp bottom cap_cmim w=5.7u l=5.7u $ 50 fF
 xswitched_n topn bottom cap_cmim w=5.7u l=5.7u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
@@ -55,6 +68,6 @@ xtarget_pn topp p2 vcmo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 xtarget_pp topp p2_b vcmo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtarget_nn topn p2 vcmo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtarget_np topn p2_b vcmo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreference_n bottom p2 ib vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreference_p bottom p2_b ib vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreference_n bottom p2 reference vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreference_p bottom p2_b reference vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends ota1_cmfb

@@ -1,11 +1,11 @@
 .subckt ota2 vdd vss inp inn outp outn ib vcmo p1 p1_b p2 p2_b
 * The core and its CMFB are separate subcircuits, so that the AC bench can
 * open the common-mode loop between them.
-xcore vdd vss inp inn outp outn ib feedback ota2_core
-xcmfb vdd vss outp outn vcmo ib feedback p1 p1_b p2 p2_b ota2_cmfb
+xcore vdd vss inp inn outp outn ib feedback reference ota2_core
+xcmfb vdd vss outp outn vcmo reference feedback p1 p1_b p2 p2_b ota2_cmfb
 .ends ota2
 
-.subckt ota2_core vdd vss inp inn outp outn ib control
+.subckt ota2_core vdd vss inp inn outp outn ib control reference
 
 * BIAS
 xdiode ib ib vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um fingers, matched by every PMOS mirror
@@ -28,19 +28,32 @@ xncasc_p outp ncasc foldp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u 
 xncasc_n outn ncasc foldn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcasc_p outp pcasc sourcep vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpcasc_n outn pcasc sourcen vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsource_p sourcep control vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA at the bias gate voltage, so the CMFB settles near its reference
+xsource_p sourcep control vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA as in the replica that sets the CMFB reference
 xsource_n sourcen control vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CMFB REFERENCE
+* A replica of one output half, whose source gate settles where that half
+* balances with its output near vcmo, so the CMFB no longer carries the offset
+* between the sources and the diode at ib. It repeats every finger, since
+* narrower or longer fingers miss the half's current by tens of percent.
+xreplica_source replica_source reference vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreplica_pcasc reference pcasc replica_source vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xreplica_ncasc reference ncasc replica_fold vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 7.5 uA
+xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the tail, 5 uA
+* diode-connected, so the replica tail sits near the summing nodes' level above the fold
+xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 .ends ota2_core
 
-.subckt ota2_cmfb vdd vss outp outn vcmo ib control p1 p1_b p2 p2_b
+.subckt ota2_cmfb vdd vss outp outn vcmo reference control p1 p1_b p2 p2_b
 
 * SENSE CAPACITORS
 xsense_p outp control cap_cmim w=4.5u l=4.5u $ 30 fF
 xsense_n outn control cap_cmim w=4.5u l=4.5u
 
 * SWITCHED CAPACITORS
-* Charged to vcmo - ib in phase 2 and shared with the sense capacitors in
-* phase 1, so the control settles at ib + vout_cm - vcmo.
+* Charged to vcmo - reference in phase 2 and shared with the sense capacitors
+* in phase 1, so the control settles at reference + vout_cm - vcmo.
 xswitched_p topp bottom cap_cmim w=3.2u l=3.2u $ 15 fF
 xswitched_n topn bottom cap_cmim w=3.2u l=3.2u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
@@ -55,6 +68,6 @@ xtarget_pn topp p2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xtarget_pp topp p2_b vcmo vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtarget_nn topn p2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtarget_np topn p2_b vcmo vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreference_n bottom p2 ib vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreference_p bottom p2_b ib vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreference_n bottom p2 reference vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreference_p bottom p2_b reference vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota2_cmfb
