@@ -48,17 +48,17 @@ xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos 
 .subckt ota2_cmfb vdd vss outp outn vcmo reference control p1 p1_b p2 p2_b
 
 * SENSE CAPACITORS
-xsense_p outp control cap_cmim w=4.5u l=4.5u $ 30 fF
-xsense_n outn control cap_cmim w=4.5u l=4.5u
+xsense_p outp control cap_cmim w=7.75u l=7.75u $ 90 fF, so the switches' charge moves the common mode a third as far as at 30 fF
+xsense_n outn control cap_cmim w=7.75u l=7.75u
 
 * SWITCHED CAPACITORS
 * Charged to vcmo - reference in phase 2 and shared with the sense capacitors
 * in phase 1, so the control settles at reference + vout_cm - vcmo.
-xswitched_p topp bottom cap_cmim w=3.2u l=3.2u $ 15 fF
-xswitched_n topn bottom cap_cmim w=3.2u l=3.2u
+xswitched_p topp bottom cap_cmim w=5.5u l=5.5u $ 45 fF, half the sense capacitors
+xswitched_n topn bottom cap_cmim w=5.5u l=5.5u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
 * where the low output sits, so every switch is a transmission gate.
-xout_pn topp p1 outp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 131 kohm at most with its PMOS at slow, 2.0 ns on 15 fF
+xout_pn topp p1 outp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 131 kohm at most with its PMOS at slow, 5.9 ns on 45 fF
 xout_pp topp p1_b outp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_nn topn p1 outn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xout_np topn p1_b outn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
