@@ -36,12 +36,14 @@ xsource_n sourcen control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p 
 * balances with its output near vcmo, so the CMFB no longer carries the offset
 * between the sources and the diode at ib. It repeats every finger, since
 * narrower or longer fingers miss the half's current by tens of percent.
-xreplica_source replica_source reference vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xreplica_pcasc reference pcasc replica_source vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* The source is diode-connected without its PMOS cascode, which keeps the
+* modulator within 250 MOS and moves the balance by less than 3.5 mV.
+xreplica_source reference reference vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xreplica_ncasc reference ncasc replica_fold vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=42u l=4u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u $ 35 uA
 xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ half the tail, 25 uA
-* diode-connected, so the replica tail sits near the summing nodes' level above the fold
+* The input device is diode-connected, so that the replica tail sits about
+* as far below vdd as the real tail.
 xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 .ends ota1_core
 

@@ -41,7 +41,8 @@ xreplica_pcasc reference pcasc replica_source vdd sg13_lv_pmos w=3u l=0.3u as=1.
 xreplica_ncasc reference ncasc replica_fold vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 7.5 uA
 xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the tail, 5 uA
-* diode-connected, so the replica tail sits near the summing nodes' level above the fold
+* The input device is diode-connected, so that the replica tail sits about
+* as far below vdd as the real tail.
 xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 .ends ota2_core
 
