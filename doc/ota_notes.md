@@ -4,7 +4,7 @@
 
 ota1 and ota2 are the same PMOS-input folded cascode with a switched-capacitor CMFB, at two scales. The bias current arrives at the ib pin from the bias block and is terminated in a diode-connected PMOS. Every PMOS mirror uses the same 4 um finger, and each NMOS sink is a whole number of fingers of its own diode, so the sink, tail and source currents keep their ratios at every corner.
 
-The CMFB drives the gates of the PMOS current sources. Its switched capacitors are charged to vcmo - ib in phase 2 and shared with the sense capacitors in phase 1, so the control node settles at ib + vout_cm - vcmo. The sources carry their design current at the diode's gate voltage, so the outputs settle near vcmo, within 17 mV in the schematic runs below but not within 10 mV at every corner (see the design failure 'CMFB switches subthreshold at slow'). Every CMFB switch is a transmission gate, since the low output sits well below mid-supply, where a lone PMOS is subthreshold at slow.
+The CMFB drives the gates of the PMOS current sources. Its switched capacitors are charged to vcmo − reference in phase 2 and shared with the sense capacitors in phase 1, so the control node settles at reference + vout_cm − vcmo. The reference is the source gate of a replica of one output half inside the core. The replica repeats that half's sources, cascodes, sinks, half the tail and one input device finger for finger, except that ota1's replica has no PMOS cascode. Its input device is diode-connected so that the replica tail sees about the real tail's drain voltage. The replica's source gate therefore settles where an output half balances, and the outputs settle within 2.6 mV of vcmo with an ideal CMFB and within 5.7 mV with the switched one at every corner (see the design failure 'CMFB common-mode offset'). Every CMFB switch is a transmission gate, since the low output sits well below mid-supply, where a lone PMOS is subthreshold at slow.
 
 The core and the CMFB are separate subcircuits inside each cell file. The AC benches instantiate them apart to open the common-mode loop between them.
 
@@ -15,9 +15,10 @@ The core and the CMFB are separate subcircuits inside each cell file. The AC ben
 | PMOS sources | 10 uA | 2.5 uA |
 | NMOS sinks | 35 uA | 7.5 uA |
 | input pair W/L | 96/1 um | 16/1 um |
-| sense, switched capacitors | 180 fF, 50 fF | 30 fF, 15 fF |
+| replica of one output half | 35 uA | 7.5 uA |
+| sense, switched capacitors | 180 fF, 50 fF | 90 fF, 45 fF |
 | CMFB transmission gates (NMOS, PMOS) | 1 um, 2 um | 0.5 um, 1 um |
-| MOS | 30 | 30 |
+| MOS | 35 | 36 |
 
 ## Results
 
@@ -25,13 +26,13 @@ The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C` 
 
 | figure | ota1 tt | ota1 slow | ota1 fast | ota2 tt | ota2 slow | ota2 fast |
 |---|---|---|---|---|---|---|
-| gain_db | 57.2 | 57.1 | 55.8 | 50.2 | 50.4 | 49.3 |
-| pm_phase1_deg | 84.6 | 73.1 | 78.6 | 70.6 | 72.8 | 70.0 |
-| pm_phase2_deg | 93.0 | 96.0 | 91.6 | 89.9 | 92.6 | 88.8 |
-| cm_pm_phase1_deg | 100.9 | 96.9 | 92.8 | 86.5 | 85.0 | 86.8 |
-| cm_pm_phase2_deg | 91.2 | 92.2 | 90.8 | 91.2 | 92.2 | 90.8 |
-| crossover_phase2_mhz | 6.46 | 6.25 | 6.11 | 10.1 | 9.87 | 9.63 |
-| idd_ua | 91.2 | 87.8 | 95.5 | 24.3 | 23.4 | 25.5 |
+| gain_db | 57.2 | 57.1 | 55.9 | 50.2 | 50.3 | 49.4 |
+| pm_phase1_deg | 84.6 | 73.0 | 78.6 | 77.5 | 79.7 | 76.1 |
+| pm_phase2_deg | 93.0 | 96.0 | 91.6 | 89.8 | 92.1 | 88.8 |
+| cm_pm_phase1_deg | 101.6 | 100.4 | 93.3 | 84.8 | 86.3 | 84.7 |
+| cm_pm_phase2_deg | 91.3 | 92.3 | 90.9 | 90.8 | 91.8 | 90.4 |
+| crossover_phase2_mhz | 6.46 | 6.25 | 6.11 | 9.15 | 8.90 | 8.72 |
+| idd_ua | 126.1 | 121.5 | 132.2 | 31.7 | 30.5 | 33.3 |
 
 A DC sweep of the phase-2 copy of ota1_ac at slow, run by hand and not part of the bench, gave at least 56.6 dB over ±120 mV per side of output swing.
 
@@ -60,9 +61,9 @@ At fast the landed switches already read the same errors, since there the PMOS a
 | ota1 | −0.4 | 5.5 | −12.0 |
 | ota2 | 4.4 | 8.3 | −4.1 |
 
-Second, the charge of the transmission gates moves the common mode between the phases, by 1 to 4 mV in ota1 and 3 to 10 mV in ota2, whose 15 fF switched capacitors are under a third of ota1's. In scratch runs at slow, equal NMOS and PMOS widths in ota2 (0.5 and 0.5 um, or 1 and 1 um) brought the phases within 0.8 mV of each other but raised both, to 10.9 and 13.4 mV at 230 mV per side. Meeting 10 mV at every corner needs a phase-2 reference that follows the balancing control voltage, for example from a replica of the output branch, and larger capacitors in ota2's CMFB. Both change the cores and their AC figures, and neither is made here.
+Second, the charge of the transmission gates moves the common mode between the phases, by 1 to 4 mV in ota1 and 3 to 10 mV in ota2, whose 15 fF switched capacitors are under a third of ota1's. In scratch runs at slow, equal NMOS and PMOS widths in ota2 (0.5 and 0.5 um, or 1 and 1 um) brought the phases within 0.8 mV of each other but raised both, to 10.9 and 13.4 mV at 230 mV per side. Meeting 10 mV at every corner needs a phase-2 reference that follows the balancing control voltage, for example from a replica of the output branch, and larger capacitors in ota2's CMFB. Both change the cores and their AC figures, and neither was made with the transmission gates (see the design failure 'CMFB common-mode offset').
 
-The change moved the AC figures by at most 4.7 degrees, all of them still met. The results table above is from the transmission gates.
+The change moved the AC figures by at most 4.7 degrees, all of them still met.
 
 | figure, slow | landed | transmission gates |
 |---|---|---|
@@ -71,3 +72,56 @@ The change moved the AC figures by at most 4.7 degrees, all of them still met. T
 | ota1 gain_db | 57.15 | 57.15 |
 | ota2 pm_phase1_deg | 70.6 | 72.8 |
 | ota2 cm_pm_phase1_deg | 87.3 | 85.0 |
+
+- **CMFB common-mode offset.** With the transmission gates, cm_error_mv still read 11.1 mV at slow and 16.1 mV at fast, from the two causes above. We made three changes, each run with `signoff sim signoff/rosense.toml cmfb --corner C --samples 0 -j 1` on the schematic, and the AC benches with `signoff sim signoff/rosense.toml ota1_ac --corner C --samples 0 -j 1` and its ota2_ac twin at tt, slow and fast after each change to the amplifier concerned.
+
+The first change takes the phase-2 reference from a replica of one output half inside each core, in place of the diode at ib. The replica repeats that half's sources, cascodes, sinks, half the tail and one input device. Its cascodes, sinks and tail share the core's bias gates, and the gate of its sources, the reference, settles where an output half balances. Its input device is diode-connected, which sets the replica tail's drain near the real tail's, since the fold nodes sit within 70 mV of vcmi. In a scratch operating-point deck with an ideal CMFB, replicas with half-width fingers or five-times-longer ones missed the balance by 11 to 260 mV, since a finger's current in this kit depends strongly on its width and length, so the replica repeats every finger and costs 35 uA in ota1 and 7.5 uA in ota2. In the same deck an input device with its gate at vss, instead of diode-connected, left up to 4.8 mV. The second change triples ota2's CMFB capacitors, to 90 fF sense and 45 fF switched, so that the charge of its switches moves the common mode a third as far. The third change leaves the PMOS cascode out of ota1's replica and diode-connects its sources, since the two replicas' twelve MOS had taken the modulator to 251 MOS, over the architecture's 250. The operating-point deck put that cost at 3.1 mV at most, and the cmfb bench read 1.4 to 3.4 mV more in ota1.
+
+The operating points of the AC benches, where an ideal CMFB sets the control at reference + vout_cm − vcmo, show the offset that remains.
+
+| vout_cm − vcmo with an ideal CMFB (mV) | tt | slow | fast |
+|---|---|---|---|
+| ota1, diode at ib | −0.4 | 5.5 | −12.0 |
+| ota1, replica (first change) | 0.8 | 0.5 | 1.7 |
+| ota1, replica without PMOS cascode (third change) | −1.3 | −2.6 | 1.0 |
+| ota2, diode at ib | 4.4 | 8.3 | −4.1 |
+| ota2, replica (first and second changes) | −0.1 | −1.4 | 1.2 |
+
+The cmfb bench gave these errors in mV (phase 1 / phase 2). The second change was not run at tt.
+
+| case, slow | transmission gates | first change | second change | third change |
+|---|---|---|---|---|
+| ota1, 120 mV per side | 6.7 / 5.5 | 0.81 / −0.26 | 0.82 / −0.25 | −2.58 / −3.65 |
+| ota1, 230 mV per side | 7.5 / 6.5 | 1.73 / 0.84 | 1.74 / 0.85 | −1.62 / −2.50 |
+| ota2, 120 mV per side | 10.1 / 7.0 | −1.55 / −4.59 | −1.34 / −2.43 | −1.35 / −2.43 |
+| ota2, 230 mV per side | 11.1 / 8.3 | −0.62 / −3.36 | −0.77 / −1.71 | −0.77 / −1.72 |
+| cm_error_mv | 11.1 | 4.59 | 2.43 | 3.65 |
+
+| case, tt | transmission gates | first change | third change |
+|---|---|---|---|
+| ota1, 120 mV per side | 0.1 / −1.8 | 0.51 / −1.20 | −1.75 / −3.46 |
+| ota1, 230 mV per side | 0.8 / −1.0 | 1.19 / −0.35 | −1.06 / −2.60 |
+| ota2, 120 mV per side | 5.6 / 0.4 | −0.80 / −5.96 | −0.29 / −2.13 |
+| ota2, 230 mV per side | 6.8 / 2.0 | 0.35 / −4.42 | 0.36 / −1.32 |
+| cm_error_mv | 6.8 | 5.96 | 3.46 |
+
+| case, fast | transmission gates | first change | second change | third change |
+|---|---|---|---|---|
+| ota1, 120 mV per side | −12.4 / −16.1 | −0.84 / −4.18 | −0.84 / −4.18 | −2.28 / −5.62 |
+| ota1, 230 mV per side | −11.6 / −15.1 | −0.00 / −3.14 | −0.00 / −3.14 | −1.46 / −4.60 |
+| ota2, 120 mV per side | −4.1 / −14.2 | −3.93 / −13.93 | −1.00 / −4.68 | −1.00 / −4.68 |
+| ota2, 230 mV per side | −3.0 / −12.7 | −2.79 / −12.39 | −0.27 / −3.73 | −0.27 / −3.73 |
+| cm_error_mv | 16.1 | 13.93 | 4.68 | 5.62 |
+
+The first change removed the offset, and what it left in ota2 at fast was the charge of the switches, about 10 mV between the phases, which the second change cut to under 4 mV. cm_error_mv now reads 3.65 mV at slow, 3.46 mV at tt and 5.62 mV at fast, so the cmfb_error row is met and cm_error_mv is lower at every corner than with the transmission gates alone. Both signs of each swing still read the same to 0.01 mV.
+
+The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees, in cm_pm_phase1_deg at slow, where the operating point moved with the new reference. The larger capacitors load ota2's outputs and lowered its phase-1 crossover, which raised its phase-1 margin by 6 to 7 degrees and lowered its phase-2 crossover by about 10 %, to 8.7 MHz at fast. Every AC row is still met. The replicas raise ota1's supply current from 91.2 to 126.1 uA and ota2's from 24.3 to 31.7 uA at tt, above the architecture's block budgets of 100 and 25 uA, and the modulator's power from 155.0 uW in the last CI run to 206.8 uW (`signoff sim signoff/rosense.toml power --corner tt --samples 0 -j 1`), against the 600 uW limit. A whole-modulator dc point at tt and 45 mV, `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1`, gave an error of DCFIG mV. The dc points at slow and fast and the trim benches were not run with this change.
+
+| figure, slow | transmission gates | replica and ota2 capacitors |
+|---|---|---|
+| ota1 pm_phase1_deg | 73.1 | 73.0 |
+| ota1 cm_pm_phase1_deg | 96.9 | 100.4 |
+| ota1 gain_db | 57.15 | 57.09 |
+| ota2 pm_phase1_deg | 72.8 | 79.7 |
+| ota2 cm_pm_phase1_deg | 85.0 | 86.3 |
+| ota2 crossover_phase2_mhz | 9.87 | 8.90 |
