@@ -115,7 +115,7 @@ The cmfb bench gave these errors in mV (phase 1 / phase 2). The second change wa
 
 The first change removed the offset, and what it left in ota2 at fast was the charge of the switches, about 10 mV between the phases, which the second change cut to under 4 mV. cm_error_mv now reads 3.65 mV at slow, 3.46 mV at tt and 5.62 mV at fast, so the cmfb_error row is met and cm_error_mv is lower at every corner than with the transmission gates alone. Both signs of each swing still read the same to 0.01 mV.
 
-The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees, in cm_pm_phase1_deg at slow, where the operating point moved with the new reference. The larger capacitors load ota2's outputs and lowered its phase-1 crossover, which raised its phase-1 margin by 6 to 7 degrees and lowered its phase-2 crossover by about 10 %, to 8.7 MHz at fast. Every AC row is still met. The replicas raise ota1's supply current from 91.2 to 126.1 uA and ota2's from 24.3 to 31.7 uA at tt, above the architecture's block budgets of 100 and 25 uA, and the modulator's power from 155.0 uW in the last CI run to 206.8 uW (`signoff sim signoff/rosense.toml power --corner tt --samples 0 -j 1`), against the 600 uW limit. A whole-modulator dc point at tt and 45 mV, `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1`, gave an error of DCFIG mV. The dc points at slow and fast and the trim benches were not run with this change.
+The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees, in cm_pm_phase1_deg at slow, where the operating point moved with the new reference. The larger capacitors load ota2's outputs and lowered its phase-1 crossover, which raised its phase-1 margin by 6 to 7 degrees and lowered its phase-2 crossover by about 10 %, to 8.7 MHz at fast. Every AC row is still met. The replicas raise ota1's supply current from 91.2 to 126.1 uA and ota2's from 24.3 to 31.7 uA at tt, above the architecture's block budgets of 100 and 25 uA, and the modulator's power from 155.0 uW in the last CI run to 206.8 uW (`signoff sim signoff/rosense.toml power --corner tt --samples 0 -j 1`), against the 600 uW limit. A whole-modulator dc point at tt and 45 mV, `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1`, gave an output of 44.81 mV, an error of 0.190 mV, with 555 time points and 2.63 CPU s a clock while other runs shared the machine. The dc points at slow and fast and the trim benches were not run with this change.
 
 | figure, slow | transmission gates | replica and ota2 capacitors |
 |---|---|---|
