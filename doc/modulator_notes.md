@@ -152,6 +152,18 @@ We then ran all fifteen dc points with `signoff sim signoff/rosense.toml dc --co
 | slow, error_mv | 0.201 | stops | 0 | 0.095 | 0.203 | 1.645 to 1.647 |
 | fast, error_mv | 0.392 | 0.173 | 0 | 0.164 | 0.388 | 1.364 to 1.366 |
 
+### Accuracy of the chosen setting
+
+We compared the chosen setting with references at gear, reltol 1e-5 and a 0.2 ns maximum step everywhere, with no windows, one input per corner, on the circuit with the gap reset and the CMFB transmission gates and before the replica CMFB reference. Each pair of runs used the dc deck that rosense/modulator.py builds, 288 clocks from the supply ramp with the window from clock 32, run as scratch decks on one thread each. v1 is the first integrator's differential output 3 ns before each rising clock edge, compared over the clocks before the two bitstreams first differ.
+
+| corner and input | reference output (mV) | chosen setting (mV) | difference | bitstreams first differ | largest v1 difference before that | points a clock, reference and chosen | Newton iterations a clock, reference and chosen |
+|---|---|---|---|---|---|---|---|
+| tt, +20 mV | 19.915107 | 19.916943 | 1.8 µV | clock 47 | 12.6 µV | 2,275 and 558 | 6,433 and 2,192 |
+| slow, +45 mV | 44.796906 | 44.796906 | 0.0 µV | clock 201 | 27.6 µV | 2,258 and 547 | 6,367 and 2,151 |
+| fast, −45 mV | −44.613340 | −44.607833 | 5.5 µV | clock 50 | 189.6 µV | 2,255 and 550 | 6,358 and 2,134 |
+
+At tt and slow the chosen setting moves the output by less than the 5 µV we aim for. At fast it moves it by 5.5 µV, since v1 drifts away from the reference by about 4 µV a clock from the start, a steady charge error in the long steps that the loop then corrects. So the chosen setting is within 0.5 µV of the aim at fast, and a setting that finishes every run and holds every corner to 5 µV is still to be found. A reference costs about three times the iterations of the chosen setting.
+
 ## Reference load that followed the bitstream
 
 The reference current of the dc runs at tt was 1.090 µA at 0 mV and 1.46 µA at ±45 mV, where the plan asks for the same load at every input (design review, third review, finding 16).
