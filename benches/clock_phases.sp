@@ -74,11 +74,13 @@ let lastoff1 = max(max(off1, off1e), max(off1b, off1eb))
 let firston2 = min(min(on2, on2e), min(on2b, on2eb))
 let nonoverlap_ns = 1e9 * min(firston1 - lastoff2, firston2 - lastoff1)
 let early_lead_ns = 1e9 * min(min(off1 - off1e, off1b - off1eb), min(next2 - next2e, off2b - off2eb))
-let width_ns = 1e9 * min(min(off1 - on1, off1e - on1e), min(next2 - on2, next2e - on2e))
+let width1_ns = 1e9 * min(off1 - on1, off1e - on1e)
+let width2_ns = 1e9 * min(next2 - on2, next2e - on2e)
+let width_ns = min(width1_ns, width2_ns)
 let gap_ns = 1e9 * (gapoff - gapon)
 let gap_clearance_ns = 1e9 * min(gapon - dacoff, dacon - gapoff)
 let idd_ua = -1e6 * iavg
-print nonoverlap_ns early_lead_ns width_ns gap_ns gap_clearance_ns idd_ua
+print nonoverlap_ns early_lead_ns width1_ns width2_ns width_ns gap_ns gap_clearance_ns idd_ua
 
 * INTERNAL EDGES
 set numdgt=15
