@@ -84,6 +84,6 @@ print nonoverlap_ns early_lead_ns width1_ns width2_ns width_ns gap_ns gap_cleara
 
 * INTERNAL EDGES
 set numdgt=15
-wrdata edges.txt v(clk) v(vdd) v(xphases.clk_b) v(xphases.start1_b) v(xphases.head1s) v(p1e) v(p1e_b) v(xphases.lead1) v(xphases.late1) v(xphases.late1_s) v(p1_b) v(p1) v(xphases.delay1) v(xphases.free2) v(xphases.start2_b) v(xphases.head2s) v(p2e) v(p2e_b) v(xphases.lead2) v(xphases.late2) v(xphases.late2_s) v(p2_b) v(p2) v(xphases.delay2) v(xphases.free1) v(dac_a) v(dac_b) v(xphases.gapp1) v(xphases.gapp2) v(gap)
+wrdata edges.txt v(clk) v(vdd) v(xphases.clk_b) v(xphases.start1_b) v(xphases.head1s) v(p1e) v(p1e_b) v(xphases.lead1) v(xphases.late1) v(xphases.late1_s) v(p1_b) v(p1) v(xphases.delay1) v(xphases.free2) v(xphases.start2_b) v(xphases.head2s) v(p2e) v(p2e_b) v(xphases.lead2) v(xphases.late2) v(xphases.late2_s) v(p2_b) v(p2) v(xphases.delay2) v(xphases.free1) v(dac_a) v(dac_b) v(xphases.gapp1) v(xphases.gapp2) v(xphases.ready) v(xphases.gap_b) v(gap)
 .endc
 .end

@@ -73,11 +73,16 @@ xmbbn p1 d_b dac_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xmbbp p1 d dac_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GAP
-xmgapp1 gapp1 free1 vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the gap starts after the DAC phases end
-xmgapp2 gapp2 dac_a gapp1 vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgapp3 gap dac_b gapp2 vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgapn1 gap free1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ends the gap well before phase 1 starts
-xmgapn2 gap dac_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgapn3 gap dac_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgapp1 gapp1 free1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgapp2 gapp2 dac_a gapp1 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgapp3 ready dac_b gapp2 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgapn1 ready free1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, ends the gap a nanosecond before phase 1
+xmgapn2 ready dac_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgapn3 ready dac_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgap_bn gap_b ready vss vss sg13_lv_nmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starved fall, starts the gap a nanosecond after the DAC phases end
+xmgap_bp gap_b ready vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, ends the gap at once
+xcgap_b gap_b vss cap_cmim w=5.8u l=5.8u $ 50 fF, sets that delay with the starved fall
+xmgapn gap gap_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgapp gap gap_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends clock_phases

@@ -14,7 +14,8 @@ VECTORS = [
     "v(xphases.lead1)", "v(xphases.late1)", "v(xphases.late1_s)", "v(p1_b)", "v(p1)", "v(xphases.delay1)",
     "v(xphases.free2)", "v(xphases.start2_b)", "v(xphases.head2s)", "v(p2e)", "v(p2e_b)", "v(xphases.lead2)",
     "v(xphases.late2)", "v(xphases.late2_s)", "v(p2_b)", "v(p2)", "v(xphases.delay2)", "v(xphases.free1)",
-    "v(dac_a)", "v(dac_b)", "v(xphases.gapp1)", "v(xphases.gapp2)", "v(gap)"
+    "v(dac_a)", "v(dac_b)", "v(xphases.gapp1)", "v(xphases.gapp2)", "v(xphases.ready)", "v(xphases.gap_b)",
+    "v(gap)"
 ]
 
 # The first clock edges fall in the start-up of the supply and the bias.
