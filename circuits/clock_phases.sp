@@ -9,7 +9,7 @@ xmhead1n1 start1_b clk head1s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps
 xmhead1n2 head1s free1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhead1p1 start1_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhead1p2 start1_b free1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcstart1 start1_b vss cap_cmim w=5.8u l=5.8u $ 50 fF, slows the phase start over several time steps
+xcstart1 start1_b vss cap_cmim w=7.1u l=7.1u $ 76 fF, slows the phase start over several time steps and holds it a nanosecond after the gap
 xmearly1n p1e start1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmearly1p p1e start1_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmearly1_bn p1e_b p1e vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -73,16 +73,16 @@ xmbbn p1 d_b dac_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xmbbp p1 d dac_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GAP
-xmgapp1 gapp1 free1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmgapp2 gapp2 dac_a gapp1 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmgapp3 ready dac_b gapp2 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgapp1 gapp1 dac_a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgapp2 gapp2 dac_b gapp1 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgapp3 ready free1 gapp2 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ next to ready, so no stack node floats at mid-supply through a phase
 xmgapn1 ready free1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, ends the gap a nanosecond before phase 1
 xmgapn2 ready dac_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgapn3 ready dac_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgap_bn gap_b ready vss vss sg13_lv_nmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starved fall, starts the gap a nanosecond after the DAC phases end
-xmgap_bp gap_b ready vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, ends the gap at once
+xmgap_bp gap_b ready vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ends the gap within a nanosecond
 xcgap_b gap_b vss cap_cmim w=5.8u l=5.8u $ 50 fF, sets that delay with the starved fall
-xmgapn gap gap_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgapn gap gap_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no faster than the phase edges
 xmgapp gap gap_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends clock_phases
