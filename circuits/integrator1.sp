@@ -44,7 +44,7 @@ xcr_p topp dacp cap_cmim w=40u l=40u
 xcr_n topn dacn cap_cmim w=40u l=40u
 xref_p dacp dac_b vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgnd_p dacp dac_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgap_p dacp gap vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgap_p dacp gap vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ returns Cr1 to vss well within the 10 ns gap at slow
 xref_n dacn dac_a vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgnd_n dacn dac_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgap_n dacn gap vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

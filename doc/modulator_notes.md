@@ -152,6 +152,21 @@ We then ran all fifteen dc points with `signoff sim signoff/rosense.toml dc --co
 | slow, error_mv | 0.201 | stops | 0 | 0.095 | 0.203 | 1.645 to 1.647 |
 | fast, error_mv | 0.392 | 0.173 | 0 | 0.164 | 0.388 | 1.364 to 1.366 |
 
+## The stop at slow and −20 mV
+
+The dc run at slow and −20 mV that stopped at 67.6 µs (section 'Attempt: one-directional delays and step windows') stopped where the slow ramp of free2 sets off the start of phase 2. The edges that follow it were shorter than the half-nanosecond step, so one step had to carry them across the whole supply. We slowed those edges with capacitance in the clock generator, shortened its delays so that both phases are 142 ns wide at slow, and widened the first integrator's gap switches for the shorter gap (doc/clock_phases_notes.md, sections 'Stop at a delayed edge with the short step' and 'Phase widths and the gap').
+
+On the circuit now in circuits/, from `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=X -j 1` on the schematic, two side by side:
+
+| corner and input | output_mv | error_mv | vref_ua | vref_pattern_pct | CPU s a clock | points a clock |
+|---|---|---|---|---|---|---|
+| slow, −20 mV | −19.903 | 0.097 | 1.647 | 0.126 | 2.62 | 574 |
+| fast, −45 mV | −44.611 | 0.389 | 1.362 | 0.070 | 2.56 | 579 |
+| slow, +45 mV | 44.784 | 0.216 | 1.648 | 0.265 | 2.62 | 571 |
+| fast, +20 mV | 19.841 | 0.159 | 1.362 | 0.042 | 2.63 | 581 |
+
+The other eleven dc points were not rerun. A clock now takes about 575 time points against 553 to 555 before, since the slower edges take more steps.
+
 ## Reference load that followed the bitstream
 
 The reference current of the dc runs at tt was 1.090 µA at 0 mV and 1.46 µA at ±45 mV, where the plan asks for the same load at every input (design review, third review, finding 16).
