@@ -74,14 +74,16 @@ let lastoff1 = max(max(off1, off1e), max(off1b, off1eb))
 let firston2 = min(min(on2, on2e), min(on2b, on2eb))
 let nonoverlap_ns = 1e9 * min(firston1 - lastoff2, firston2 - lastoff1)
 let early_lead_ns = 1e9 * min(min(off1 - off1e, off1b - off1eb), min(next2 - next2e, off2b - off2eb))
-let width_ns = 1e9 * min(min(off1 - on1, off1e - on1e), min(next2 - on2, next2e - on2e))
+let width1_ns = 1e9 * min(off1 - on1, off1e - on1e)
+let width2_ns = 1e9 * min(next2 - on2, next2e - on2e)
+let width_ns = min(width1_ns, width2_ns)
 let gap_ns = 1e9 * (gapoff - gapon)
 let gap_clearance_ns = 1e9 * min(gapon - dacoff, dacon - gapoff)
 let idd_ua = -1e6 * iavg
-print nonoverlap_ns early_lead_ns width_ns gap_ns gap_clearance_ns idd_ua
+print nonoverlap_ns early_lead_ns width1_ns width2_ns width_ns gap_ns gap_clearance_ns idd_ua
 
 * INTERNAL EDGES
 set numdgt=15
-wrdata edges.txt v(clk) v(vdd) v(xphases.clk_b) v(xphases.start1_b) v(xphases.head1s) v(p1e) v(p1e_b) v(xphases.lead1) v(xphases.late1) v(xphases.late1_s) v(p1_b) v(p1) v(xphases.delay1) v(xphases.free2) v(xphases.start2_b) v(xphases.head2s) v(p2e) v(p2e_b) v(xphases.lead2) v(xphases.late2) v(xphases.late2_s) v(p2_b) v(p2) v(xphases.delay2) v(xphases.free1) v(dac_a) v(dac_b) v(xphases.gapp1) v(xphases.gapp2) v(gap)
+wrdata edges.txt v(clk) v(vdd) v(xphases.clk_b) v(xphases.start1_b) v(xphases.head1s) v(p1e) v(p1e_b) v(xphases.lead1) v(xphases.late1) v(xphases.late1_s) v(p1_b) v(p1) v(xphases.delay1) v(xphases.free2) v(xphases.start2_b) v(xphases.head2s) v(p2e) v(p2e_b) v(xphases.lead2) v(xphases.late2) v(xphases.late2_s) v(p2_b) v(p2) v(xphases.delay2) v(xphases.free1) v(dac_a) v(dac_b) v(xphases.gapp1) v(xphases.gapp2) v(xphases.ready) v(xphases.gap_b) v(gap)
 .endc
 .end
