@@ -1,7 +1,7 @@
 comparator decision time at 1 mV
 .param period=325.52n
 .param tclk=1.5u
-.param gap=14n
+.param gap=5.4n
 .param overdrive=0.5m
 * At reltol=1e-4 the integration error on the 0.6 V inputs reaches a few tenths
 * of a millivolt, and decisions at 0.5 mV come out at random.
@@ -11,7 +11,7 @@ comparator decision time at 1 mV
 .csparam evaluate = {gap-1n}
 
 * SUPPLY AND CLOCK
-* clk stands for gap, high for the 14 ns that the clock_phases bench gives the gap
+* clk stands for gap, high for the 5.4 ns that the clock_phases bench gives the gap
 * at fast, its shortest, and low through phase 1 and phase 2
 vdd vdd 0 pwl(0 0 1u {vdd})
 vclk clk_source 0 pulse(0 {vdd} {tclk+period/2} 1n 1n {gap-1n} {period})

@@ -4,7 +4,7 @@ The comparator is a StrongARM latch with a NAND SR latch, 17 MOS in all. It is c
 
 ## Decision time
 
-The testbench (benches/comparator.sp) drives clk like gap through 50 Ω with 1 ns edges, high for 14 ns, the gap that the clock_phases bench gives at fast, its shortest. It alternates the input between +1 mV and −1 mV differential at vdd/2, so every decision follows one of the other sign. Each output carries the gates of its DAC-phase transmission gates, 40 fF of wire and, on d_b, the bs buffer. Figures below are from the schematic, run as scratch copies of the bench with the kit's corner libraries.
+The testbench (benches/comparator.sp) drives clk like gap through 50 Ω with 1 ns edges, high for 5.4 ns, the gap that the clock_phases bench gives at fast, its shortest, at every corner. The bench clocked it for 14 ns until the gap was shortened (doc/clock_phases_notes.md, section 'Phase widths and the gap'), and with 5.4 ns `signoff sim signoff/rosense.toml comparator --corner tt,slow,fast --samples 0` on the schematic gives the same resolve_ns, 1.42, 3.80 and 0.93 ns, the same kickback and no failed decision, so the decision ends 1.6 ns before the clock falls at slow even with the gap of fast. It alternates the input between +1 mV and −1 mV differential at vdd/2, so every decision follows one of the other sign. Each output carries the gates of its DAC-phase transmission gates, 40 fF of wire and, on d_b, the bs buffer. Figures below are from the schematic, run as scratch copies of the bench with the kit's corner libraries.
 
 | corner | resolve_ns | failures | kickback_mv (each input, 1 pF) | time from p2_b rising to p1 rising |
 |---|---|---|---|---|
