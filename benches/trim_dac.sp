@@ -6,8 +6,8 @@ trim dac codes -63 to +63 on the first integrator
 .param vcm_in=0.05
 .param vcal=5m
 .param calibrate=64
-.param sweep=76
-.param last=396
+.param sweep=88
+.param last=728
 .option method=gear reltol=1e-4
 .option xtrtol=7
 .csparam tstep = {period/16}
@@ -33,34 +33,35 @@ rclk clk_source clk 50
 
 * SCHEDULE
 * Clocks 0 to 63 start the bias and the integrator with every clock steered.
-* Clocks 64 to 75 calibrate with test low, +5 mV then -5 mV, each as two
-* steering clocks that each precede a pair. From clock 76 every five clocks are
-* a steering clock and a pair at code +m, then a pair at code -m, for m from 0
-* to 63. Pins and inputs change early in phase 1 with the top plates at vcmi.
+* Clocks 64 to 87 calibrate with test low, +5 mV then -5 mV, each as four units
+* of a steering clock and a pair. From clock 88 every ten clocks measure one
+* magnitude m from 0 to 63: a steering clock, a pair at +m and a pair at -m,
+* then again with the pairs' d order reversed. Pins and inputs change early in
+* phase 1 with the top plates at vcmi.
 vtest test_level 0 pwl(0 0 1u 1 {tclk+calibrate*period+tpin} 1 {tclk+calibrate*period+tpin+1n} 0
 + {tclk+sweep*period+tpin} 0 {tclk+sweep*period+tpin+1n} 1)
 btest test_source 0 v = v(vdd) * v(test_level)
 rtest test_source test 50
 vinp inp_source 0 pwl(0 {vcm_in} {tclk+calibrate*period+tpin} {vcm_in}
-+ {tclk+calibrate*period+tpin+1n} {vcm_in+vcal/2} {tclk+(calibrate+6)*period+tpin} {vcm_in+vcal/2}
-+ {tclk+(calibrate+6)*period+tpin+1n} {vcm_in-vcal/2} {tclk+sweep*period+tpin} {vcm_in-vcal/2}
++ {tclk+calibrate*period+tpin+1n} {vcm_in+vcal/2} {tclk+(calibrate+12)*period+tpin} {vcm_in+vcal/2}
++ {tclk+(calibrate+12)*period+tpin+1n} {vcm_in-vcal/2} {tclk+sweep*period+tpin} {vcm_in-vcal/2}
 + {tclk+sweep*period+tpin+1n} {vcm_in})
 rinp inp_source vinp 50
 vinn inn_source 0 pwl(0 {vcm_in} {tclk+calibrate*period+tpin} {vcm_in}
-+ {tclk+calibrate*period+tpin+1n} {vcm_in-vcal/2} {tclk+(calibrate+6)*period+tpin} {vcm_in-vcal/2}
-+ {tclk+(calibrate+6)*period+tpin+1n} {vcm_in+vcal/2} {tclk+sweep*period+tpin} {vcm_in+vcal/2}
++ {tclk+calibrate*period+tpin+1n} {vcm_in-vcal/2} {tclk+(calibrate+12)*period+tpin} {vcm_in-vcal/2}
++ {tclk+(calibrate+12)*period+tpin+1n} {vcm_in+vcal/2} {tclk+sweep*period+tpin} {vcm_in+vcal/2}
 + {tclk+sweep*period+tpin+1n} {vcm_in})
 rinn inn_source vinn 50
 
 * TRIM PINS
-* The magnitude counts units of five clocks, so bit b is a pulse of period 10 * 2^b clocks.
-vbit0 bit0_level 0 pulse(0 1 {tclk+(sweep+5)*period+tpin} 1n 1n {5*period-1n} {10*period})
-vbit1 bit1_level 0 pulse(0 1 {tclk+(sweep+10)*period+tpin} 1n 1n {10*period-1n} {20*period})
-vbit2 bit2_level 0 pulse(0 1 {tclk+(sweep+20)*period+tpin} 1n 1n {20*period-1n} {40*period})
-vbit3 bit3_level 0 pulse(0 1 {tclk+(sweep+40)*period+tpin} 1n 1n {40*period-1n} {80*period})
-vbit4 bit4_level 0 pulse(0 1 {tclk+(sweep+80)*period+tpin} 1n 1n {80*period-1n} {160*period})
-vbit5 bit5_level 0 pulse(0 1 {tclk+(sweep+160)*period+tpin} 1n 1n {160*period-1n} {320*period})
-vsign sign_level 0 pulse(0 1 {tclk+(sweep+8)*period+tpin} 1n 1n {2*period-1n} {5*period})
+* The magnitude counts units of ten clocks, so bit b is a pulse of period 20 * 2^b clocks.
+vbit0 bit0_level 0 pulse(0 1 {tclk+(sweep+10)*period+tpin} 1n 1n {10*period-1n} {20*period})
+vbit1 bit1_level 0 pulse(0 1 {tclk+(sweep+20)*period+tpin} 1n 1n {20*period-1n} {40*period})
+vbit2 bit2_level 0 pulse(0 1 {tclk+(sweep+40)*period+tpin} 1n 1n {40*period-1n} {80*period})
+vbit3 bit3_level 0 pulse(0 1 {tclk+(sweep+80)*period+tpin} 1n 1n {80*period-1n} {160*period})
+vbit4 bit4_level 0 pulse(0 1 {tclk+(sweep+160)*period+tpin} 1n 1n {160*period-1n} {320*period})
+vbit5 bit5_level 0 pulse(0 1 {tclk+(sweep+320)*period+tpin} 1n 1n {320*period-1n} {640*period})
+vsign sign_level 0 pulse(0 1 {tclk+(sweep+13)*period+tpin} 1n 1n {2*period-1n} {5*period})
 btrim0 trim0_source 0 v = v(vdd) * v(bit0_level)
 btrim1 trim1_source 0 v = v(vdd) * v(bit1_level)
 btrim2 trim2_source 0 v = v(vdd) * v(bit2_level)
@@ -77,23 +78,25 @@ rtrim5 trim5_source trim5 50
 rtrim6 trim6_source trim6 50
 
 * STEERING COMPARATOR
-* The pair flag marks the second clock of a pair, which takes the opposite d of
-* the first, so the 1-bit DAC's charge cancels over the pair. Every other clock
-* takes d from the sign of v1 at the rising clock edge, as the comparator would,
-* which holds v1 near zero against the untrimmed offset. The flag changes three
-* quarters into a clock, away from the edge and the strobe.
-vpair_cal pair_cal 0 pwl(0 0
-+ {tclk+(calibrate+1.75)*period} 0 {tclk+(calibrate+1.75)*period+1n} 1
-+ {tclk+(calibrate+2.75)*period} 1 {tclk+(calibrate+2.75)*period+1n} 0
-+ {tclk+(calibrate+4.75)*period} 0 {tclk+(calibrate+4.75)*period+1n} 1
-+ {tclk+(calibrate+5.75)*period} 1 {tclk+(calibrate+5.75)*period+1n} 0
-+ {tclk+(calibrate+7.75)*period} 0 {tclk+(calibrate+7.75)*period+1n} 1
-+ {tclk+(calibrate+8.75)*period} 1 {tclk+(calibrate+8.75)*period+1n} 0
-+ {tclk+(calibrate+10.75)*period} 0 {tclk+(calibrate+10.75)*period+1n} 1
-+ {tclk+(calibrate+11.75)*period} 1 {tclk+(calibrate+11.75)*period+1n} 0)
-vpair_plus pair_plus 0 pulse(0 1 {tclk+(sweep+1.75)*period} 1n 1n {period-1n} {5*period})
-vpair_minus pair_minus 0 pulse(0 1 {tclk+(sweep+3.75)*period} 1n 1n {period-1n} {5*period})
-bpair pair 0 v = v(pair_cal) + v(pair_plus) + v(pair_minus)
+* A pair's two clocks take d from the clock's parity, high on odd clocks, so the
+* 1-bit DAC's charge cancels over the pair and the pair's d order is set by the
+* schedule, not by v1. Every other clock takes d from the sign of v1 at the
+* rising clock edge, as the comparator would, which holds v1 near zero against
+* the untrimmed offset. With five clocks to a sweep unit, the unit's two halves
+* take opposite orders. The flags change three quarters into a clock, away from
+* the edge and the strobe.
+vwindow_cal window_cal 0 pwl(0 0 {tclk+(calibrate+0.5)*period} 0 {tclk+(calibrate+0.5)*period+1n} 1
++ {tclk+(sweep+0.5)*period} 1 {tclk+(sweep+0.5)*period+1n} 0)
+vfirst_cal first_cal 0 pulse(0 1 {tclk+(calibrate+0.75)*period} 1n 1n {period-1n} {3*period})
+vsecond_cal second_cal 0 pulse(0 1 {tclk+(calibrate+1.75)*period} 1n 1n {period-1n} {3*period})
+vfirst_plus first_plus 0 pulse(0 1 {tclk+(sweep+0.75)*period} 1n 1n {period-1n} {5*period})
+vsecond_plus second_plus 0 pulse(0 1 {tclk+(sweep+1.75)*period} 1n 1n {period-1n} {5*period})
+vfirst_minus first_minus 0 pulse(0 1 {tclk+(sweep+2.75)*period} 1n 1n {period-1n} {5*period})
+vsecond_minus second_minus 0 pulse(0 1 {tclk+(sweep+3.75)*period} 1n 1n {period-1n} {5*period})
+vparity parity 0 pulse(0 1 {tclk+0.75*period} 1n 1n {period-1n} {2*period})
+bpair pair 0 v = v(window_cal) * v(second_cal) + v(second_plus) + v(second_minus)
+bmeasured measured 0 v = v(window_cal) * (v(first_cal) + v(second_cal))
++ + v(first_plus) + v(second_plus) + v(first_minus) + v(second_minus)
 * The comparator looks at v1 only in a window around the rising clock edge, where
 * v1 has settled, so its zero crossings in the phase-2 transient raise no events.
 vwindow window 0 pulse(0 1 {tclk-40n} 1n 1n {58n} {period})
@@ -106,11 +109,11 @@ babove above 0 v = v(window) * (0.5 + 0.5 * tanh((v(v1p) - v(v1n)) / 1m))
 .model gate_or d_or
 .model gate_not d_inverter
 aclk [clk] [clk_digital] clock_digital
-alevels [above pair] [above_digital pair_digital] level_digital
-anot pair_digital single_digital gate_not
-akeep [pair_digital d_b_digital] keep_digital gate_and
-asteer [single_digital above_digital] steer_digital gate_and
-anext [keep_digital steer_digital] next_digital gate_or
+alevels [above measured parity] [above_digital measured_digital parity_digital] level_digital
+anot measured_digital steer_digital gate_not
+aplanned [measured_digital parity_digital] planned_digital gate_and
+asteer [steer_digital above_digital] steered_digital gate_and
+anext [planned_digital steered_digital] next_digital gate_or
 aflop next_digital clk_digital null null d_digital d_b_digital flop
 adac [d_digital d_b_digital] [d_level d_b_level] digital_level
 bd d_source 0 v = v(vdd) * v(d_level)
@@ -121,6 +124,18 @@ rd_b d_b_source d_b 50
 * SAMPLING STROBE
 * falls late in phase 1, where v1 and the pins are settled
 vstrobe strobe 0 pulse(1 0 {tclk+tstrobe} 1n 1n {period/2} {period})
+
+* END OF PHASE 2
+* The leak is the charge left on the top plates when phase 2 ends. The summing
+* node still moves after that, so its level late in phase 1 is not the one that leaked.
+* A track and hold outside the circuit follows the summing-node voltage through
+* phase 2 and holds it from half a nanosecond before the rising clock edge, before
+* p2e opens, until the next phase 2, so the strobe reads it with the other levels.
+* A small conductance while holding gives the node an operating point and moves
+* the held value by about 0.01 % of its distance from the summing node by the strobe.
+vtrack track 0 pulse(0 1 {tclk+0.6*period} 1n 1n {0.4*period-2.5n} {period})
+bhold 0 summing_end i = (v(track) + 0.1u) * (v(xint.sumn) - v(xint.sump) - v(summing_end)) * 10m
+chold summing_end 0 1p
 
 * DEVICE UNDER TEST
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
@@ -155,7 +170,7 @@ xload_v1n v1n 0 cparasitic c=40f
 
 .control
 set num_threads=1
-save v(strobe) v(vdd) v(v1p) v(v1n) v(xint.sump) v(xint.sumn) v(d) v(pair)
+save v(strobe) v(vdd) v(v1p) v(v1n) v(xint.sump) v(xint.sumn) v(summing_end) v(d) v(pair)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(test) v(vinp) v(vinn)
 * A longer maximum step lets a Newton step diverge at a delayed phase edge (doc/modulator_notes.md).
 tran $&tstep $&tstop 0 0.5n
@@ -167,7 +182,7 @@ let summing = v(xint.sumn) - v(xint.sump)
 let cm = (v(v1p) + v(v1n)) / 2
 let vin = v(vinp) - v(vinn)
 set numdgt=15
-wrdata trim_dac.txt v(strobe) v(vdd) v1 summing cm v(d) v(pair)
+wrdata trim_dac.txt v(strobe) v(vdd) v1 summing v(summing_end) cm v(d) v(pair)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(test) vin
 .endc
 .end
