@@ -137,6 +137,23 @@ vtrack track 0 pulse(0 1 {tclk+0.6*period} 1n 1n {0.4*period-2.5n} {period})
 bhold 0 summing_end i = (v(track) + 0.1u) * (v(xint.sumn) - v(xint.sump) - v(summing_end)) * 10m
 chold summing_end 0 1p
 
+* STEP WINDOWS
+* The clock generator's delay ramps set off its last edges 14 to 31 ns after each
+* clock edge, where nothing marks them for the step control, and a 0.5 ns step
+* across the rise of free1 stopped the run at fast on mismatch sample 4 with
+* 'timestep too small'. These two unconnected capacitors, driven in quadrature at
+* 150 MHz from 6 to 34 ns after each clock edge, hold the step to about 0.3 ns there.
+* The envelope ramps over 1 ns so that the window's own ends are no edge.
+.param window_hz=150meg
+.param window_from=6n
+.param window_to=34n
+bwindow_sine window_sine 0 v = max(0, min(1, min((time - tclk - floor((time - tclk) / (period / 2)) * period / 2 - window_from) / 1n,
++ (window_to - (time - tclk - floor((time - tclk) / (period / 2)) * period / 2)) / 1n))) * sin(2 * pi * window_hz * time)
+cwindow_sine window_sine 0 1p
+bwindow_cosine window_cosine 0 v = max(0, min(1, min((time - tclk - floor((time - tclk) / (period / 2)) * period / 2 - window_from) / 1n,
++ (window_to - (time - tclk - floor((time - tclk) / (period / 2)) * period / 2)) / 1n))) * cos(2 * pi * window_hz * time)
+cwindow_cosine window_cosine 0 1p
+
 * DEVICE UNDER TEST
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
 xphases vdd 0 clk d d_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dac_a dac_b gap clock_phases

@@ -20,9 +20,58 @@ The deck keeps the project's gear integration at reltol=1e-4. Over 100 clocks at
 
 ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present, which doubled the time points. The deck sets xtrtol=7, so the steering logic costs nothing measurable.
 
+The maximum step is 0.5 ns, and two step windows from 6 to 34 ns after each clock edge hold it to about 0.3 ns there (section Stop at fast on sample 4).
+
+## Stop at fast on sample 4
+
+In CI the run at fast on mismatch sample 4 stopped on 'timestep too small' at 72.2 µs, which left trim_monotonic and trim_range unmeasured there.
+
+### Cause
+
+We built that run's deck again from a run folder of `signoff sim signoff/rosense.toml trim_dac --corner fast --samples 4` with seed 4 and the bench with one pair a code, and saved every node from 70 µs. It stopped at 72.154 µs, 16.5 ns after the rising clock edge of clock 217, after eleven steps of 0.5 ns. Over its last three points free1 rises from 0.18 to 0.54 V as delay2's starved ramp crosses the threshold of free1's inverter, which ends the gap and starts p1e. One clock earlier the same nodes passed the same voltages at the same point of the clock, and the run went on. So the circuit does nothing new there. The step control cannot see an edge that a slow internal ramp sets off and took a 0.5 ns step across it, which is the failure described in Known traps, section 'Why whole-modulator runs stop on timestep too small'. The clock generator is not ours to change, and the bench's pads do not reach free1, so the fix is in the bench's settings.
+
+### Fix
+
+The deck holds the step short where the clock generator's delayed edges fall, with the step windows of the whole-modulator decks (doc/modulator_notes.md) made finer. Two unconnected 1 pF capacitors are driven in quadrature at 150 MHz from 6 to 34 ns after each rising and each falling clock edge, which covers the rise of free1, 16.5 ns after the rising edge in this run, and the latest edges that the clock_phases bench finds at every corner, up to 31.1 ns after a clock edge at slow (doc/clock_phases_notes.md). A test deck at reltol=1e-4 gave steps of at most 0.29 ns, median 0.20 ns, inside such a window and 0.5 ns outside.
+
+The rebuilt deck with windows to 30 ns passed 72.2 µs and ran to the end of its 76 µs. It took 1,149 time points a clock against 931 without the windows over the same 70 to 72.15 µs, and about 14 % more CPU time a microsecond.
+
+A full run of the committed bench with the windows at fast on sample 4, from the same kind of rebuilt deck, had not finished when these notes were written, so trim_monotonic and trim_range at fast on sample 4 are not yet measured.
+
+
+## Steps off at slow
+
+In CI, trim_step read 222.0 µV at slow on mismatch sample 1 and 216.8 µV on sample 4, with smallest steps of 115.9 and 119.2 µV, while tt and fast read 173.6 to 184.6 µV (design review, third review, finding 18). That was the bench with one pair a code, whose d order followed v1, and with the leak taken from the summing node late in phase 1.
+
+### Cause
+
+We reran sample 1 at slow with that bench (`signoff sim signoff/rosense.toml trim_dac --corner slow --samples 4 -j 2`, schematic, with samples 2 to 4 stopped) and read its pairs again. It gave 222.0 and 115.9 µV as in CI, with a leak ratio of 1.214 against the nominal 1.46. The large and small steps alternate between codes -44 and -30, where the codes were read at v1 near 10 mV and near 89 mV in turn, all with d high first. So the error followed the level of v1, and the leak correction did not remove it. A scratch copy of the same deck at reltol=1e-5, run with ngspice on the run folder's deck and .spiceinit, gave 222.0 and 115.9 µV again, every code within 0.18 µV of the reltol=1e-4 run and the same d on every clock, so the simulator's tolerance is not the cause. The leak ratio came from the six calibration and code-0 conditions alone, and the two pairs of each input were also two d orders (d high first at +44.1 mV, d low first at -23.5 mV for +5 mV), so the order's charge entered the ratio. Each input on its own gave a ratio between 0.72 and 1.94.
+
+The new bench holds the summing node at the end of phase 2. On sample 1 at slow it differs from its level late in phase 1 by +0.72 mV after a clock with d high and by -0.75 mV after a clock with d low, and that difference changes with v1, by 0.85 µV a millivolt after d high and 0.47 µV a millivolt after d low, with curvatures of opposite sign. Its sign follows the 1-bit DAC's step, which points to ota1 still settling that step when phase 2 ends. The top plates then leak a charge that the summing node no longer shows late in phase 1, and that charge is nonlinear in v1 and signed by d. A ratio fitted to the phase-1 error absorbs part of it and leaves the rest as an error that follows v1. The charge that leaks is the one at the end of phase 2, so the bench now takes the leak from there.
+
+From the same run of the new bench we can split the two changes. With the phase-1 error in the fit in place of the held one, the two orders still give 154.4 to 193.7 µV, a leak ratio of 1.023, and pairs up to 41.4 µV apart, which the post script would refuse. With the held error each order alone gives 165.7 to 172.2 µV. So the end-of-phase-2 error is the fix, and the two orders are the check that shows it.
+
+### Results
+
+From `signoff sim signoff/rosense.toml trim_dac --corner slow --samples 4 -j 2` on the schematic, with the bench as committed with the two-order measurement (before the step windows below).
+
+| sample | step_uv | min_step_uv | range_mv | leak_ratio | pair_spread_uv | order_difference_uv |
+|---|---|---|---|---|---|---|
+| 1, before (one pair a code) | 222.0 | 115.9 | 10.73 | 1.214 | | |
+| 1 | 172.0 | 165.7 | 10.754 | 1.461 | 1.9 | -0.56 |
+| 2 | 179.4 | 164.2 | 10.749 | 1.458 | 3.0 | -0.64 |
+| 3 | not run to the end | | | | | |
+| 4, before (one pair a code, CI) | 216.8 | 119.2 | | | | |
+| 4 | 173.2 | 169.4 | 10.751 | 1.460 | 3.1 | -0.03 |
+
+trim_step is met at slow on samples 1, 2 and 4. We stopped sample 3 early in this run to make room for the run at fast below, so the four-sample set at slow is not complete. Under the bench with one pair a code, CI found only samples 1 and 4 over the limit at slow. The leak ratio now comes out at the nominal 1.46 on every sample, and the two orders of every code agree within 3.1 µV, so the 20 µV refusal leaves a wide margin. Each run of 729 clocks took 32 to 33 minutes with other simulations on every core.
+
+
 ## Failures met
 
 | case | cause | fix |
 |---|---|---|
 | slow at 42.4, 82.4 and 118.9 µs, and fast at 9.3, 49.4 and 106.0 µs: 'timestep too small', once naming node vref | The reference pin was a node of a few fF behind the source's 50 ohm. Every failure fell where the reference switches close, 178 ns after the rising clock edge at slow and 14 ns after it at fast. A run with a plain pulse for d failed the same way, so the steering logic was not the cause. | The deck puts a 1 pF pad and wire load on vref, vinp and vinn. |
 | 6 of the 12 runs of CI at slow and fast, still 'timestep too small' with the pads in place | A Newton step taken across the start of a delayed phase edge diverges, and the kit's MOS model turns the iterate into a NaN that every retry inherits (doc/modulator_notes.md). | The deck's maximum step is 0.5 ns, as in the whole-modulator runs. All four samples at slow and fast then run to the end. |
+| fast, sample 4, at 72.2 µs in CI after the clock generator and CMFB changes: 'timestep too small' | A 0.5 ns step across the rise of free1, 16.5 ns after the rising clock edge, where delay2's ramp ends the gap (section Stop at fast on sample 4). | Step windows of about 0.3 ns at most from 6 to 34 ns after each clock edge. |
+| slow, samples 1 and 4: trim_step of 222.0 and 216.8 µV | The leak was taken from the summing node late in phase 1, while at slow it leaks at the end of phase 2 with a residual signed by d and nonlinear in v1 (section Steps off at slow). | The bench holds the summing node at the end of phase 2 and measures every code on two pairs of opposite d order. |
