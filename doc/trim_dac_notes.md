@@ -36,7 +36,7 @@ The deck holds the step short where the clock generator's delayed edges fall, wi
 
 The rebuilt deck with windows to 30 ns passed 72.2 µs and ran to the end of its 76 µs. It took 1,149 time points a clock against 931 without the windows over the same 70 to 72.15 µs, and about 14 % more CPU time a microsecond.
 
-A full run of the committed bench with the windows at fast on sample 4, from the same kind of rebuilt deck, had not finished when these notes were written, so trim_monotonic and trim_range at fast on sample 4 are not yet measured.
+A full run of the two-order bench with the windows at fast on sample 4, from the same kind of rebuilt deck with the post script run on its output, reached the end in about 40 minutes side by side with other runs. It gave step_uv 175.2 µV, min_step_uv 171.3 µV and range_mv 10.869 mV, with a leak ratio of 1.463 and the two orders within 2.4 µV. This was one run from a rebuilt deck, not `signoff sim`, and the other samples at fast and every sample at tt have not been run with the new bench.
 
 
 ## Steps off at slow
