@@ -57,8 +57,8 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
    * - 15
      - high
      - The clock generator's starved delays set off internal edges in the middle of a phase (free1 58 ns after the falling clock edge at slow), which the step control can't see, so runs with a step longer than 0.5 ns stopped on 'timestep too small', and the 0.5 ns step cost 3.0 to 3.2 CPU s a clock.
-     - Each delay is fast in the direction that withdraws a phase, so every internal edge falls within 31 ns of a clock edge at slow. The step is held short only over the 40 ns after each clock edge by two unconnected capacitors driven in quadrature, with gear and 2 ns between, and the start-up allowance is 32 clocks. A clock now costs about 2.3 CPU s, still over the 1.5 s that CI needs, and the run at slow and −20 mV still stops at an edge inside a window, so simulation_cost, function, offset_trimmed and offset_drift stay in signoff/pending.
-     - clock_phases.latest_edge_ns (row clock_latest_edge), dc at every corner, cpu_s_per_clock and points_per_clock of each dc run, doc/modulator_notes.md
+     - Each delay is fast in the direction that withdraws a phase, and the edges that a slow delay ramp sets off are slowed by capacitance on the nodes they sweep, so every internal edge falls within 28 ns of a clock edge at slow and no step has to carry a whole edge. The step is held short only over the 40 ns after each clock edge by two unconnected capacitors driven in quadrature, with gear and 2 ns between, and the start-up allowance is 32 clocks. Against reltol 1e-5 references the output moves by 1.8, 0.0 and 5.5 µV at tt, slow and fast. A clock costs about 2.6 CPU s and 575 points, still over the 1.5 s that CI needs, so no trim run can finish in CI, and simulation_cost, offset_trimmed and offset_drift stay in signoff/pending.
+     - clock_phases.latest_edge_ns (row clock_latest_edge), dc at every corner, cpu_s_per_clock and points_per_clock of each dc run, the reference runs in doc/modulator_notes.md
    * - 16
      - high
      - In the gap both top plates floated, so the 1-bit DAC's return to vss removed only about a sixth of Cr's charge and the reference charge followed the bitstream (47 % between toggling and repeating clocks at tt).
@@ -67,13 +67,13 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
    * - 17
      - high
      - ota1's and ota2's CMFB switches were lone PMOS, whose resistance reaches megohms below mid-supply at slow, so the low output's sample never settled.
-     - Every CMFB switch is a transmission gate. The worst output common-mode error at slow fell from 122 mV to 11.1 mV. What remains is the CMFB's built-in offset and the switches' charge, so cmfb_error stays in signoff/pending. ota1_ac and ota2_ac stay met.
+     - Every CMFB switch is a transmission gate, the phase-2 reference of each CMFB comes from a replica of one output half rather than the bias diode, and ota2's CMFB capacitors are three times larger. The worst output common-mode error at slow fell from 122 mV to 11.1 mV with the gates and to 3.65 mV with the replica, 3.46 mV at tt and 5.62 mV at fast. ota1_ac and ota2_ac stay met. The replicas take ota1 to 126 µA and ota2 to 32 µA at tt, over the plan's 100 µA and 25 µA for them, inside its 190 µA in all (doc/ota_notes.md).
      - cmfb.cm_error_mv (row cmfb_error), ota1_ac, ota2_ac, tests/test_cmfb.py
    * - 18
      - medium
      - trim_step read 286 µV at slow on mismatch sample 1 while the others read 177 to 188 µV.
-     - Not yet repaired: the measurement on two pairs of opposite d order is not in the product yet. In the last CI run, after the clock generator and CMFB changes, trim_step read 222.0 µV at slow on sample 1 and 216.8 µV on sample 4, and it stays in signoff/pending.
-     - trim_step at slow on the four-sample set
+     - A rerun of sample 1 at slow at reltol 1e-5 gave the same steps, so the simulator was not the cause. The leak correction read the summing node late in phase 1, about 0.7 mV from its level at the end of phase 2 at slow, with a sign that follows d. The bench now measures every code on two pairs of opposite d order, holds the summing node from 0.5 ns before each rising clock edge for the leak correction, and refuses a run whose two pairs for a code differ by more than 20 µV. trim_step then reads 172.0, 179.4 and 173.2 µV at slow on samples 1, 2 and 4 and 175.2 µV at fast on sample 4, whose run now finishes (doc/trim_dac_notes.md).
+     - trim_step at slow on the four-sample set, tests/test_trim_dac.py
    * - 19
      - low
      - A new user could not run the README: `make typ && make test` exited 2 after the dc runs because model_agreement is judged on the dc bench, and `make trim SEED=4` stopped at once.
