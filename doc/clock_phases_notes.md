@@ -85,7 +85,7 @@ Runs of `signoff sim signoff/rosense.toml clock_phases --corner C --samples 0 -j
 | fast | before | 8.69 | 2.27 | 146.0 | 151.2 | 14.0 | 0.22 | 18.1 | free2 | 7.99 |
 | fast | after | 6.64 | 2.40 | 152.9 | 153.0 | 5.39 | 1.06 | 12.2 | gapp1 | 8.96 |
 
-Both phases are now at least 141.9 ns wide at slow. The non-overlap (at least 5 ns at fast) and the early lead (at least 1.5 ns at fast) still meet the plan. The gap is 10.4 ns at slow, against a decision time of 3.8 ns there, and 5.4 ns at fast against 0.93 ns. The comparator bench still clocks the latch for 14 ns, the gap at fast before this change, so it no longer stands for the shortest gap. The supply current rose by about 1 µA with the added capacitance.
+Both phases are now at least 141.9 ns wide at slow. The non-overlap (at least 5 ns at fast) and the early lead (at least 1.5 ns at fast) still meet the plan. The gap is 10.4 ns at slow, against a decision time of 3.8 ns there, and 5.4 ns at fast against 0.93 ns. The comparator bench now clocks the latch for 5.4 ns at every corner, the gap at fast, and still decides every clock (doc/comparator_notes.md). The supply current rose by about 1 µA with the added capacitance.
 
 ### The gap's end at fast
 
