@@ -28,15 +28,15 @@ In CI the run at fast on mismatch sample 4 stopped on 'timestep too small' at 72
 
 ### Cause
 
-We built that run's deck again from a run folder of `signoff sim signoff/rosense.toml trim_dac --corner fast --samples 4` with seed 4 and the bench with one pair a code, and saved every node from 70 µs. It stopped at 72.154 µs, 16.5 ns after the rising clock edge of clock 217, after eleven steps of 0.5 ns. Over its last three points free1 rises from 0.18 to 0.54 V as delay2's starved ramp crosses the threshold of free1's inverter, which ends the gap and starts p1e. One clock earlier the same nodes passed the same voltages at the same point of the clock, and the run went on. So the circuit does nothing new there. The step control cannot see an edge that a slow internal ramp sets off and took a 0.5 ns step across it, which is the failure described in Known traps, section 'Why whole-modulator runs stop on timestep too small'. The clock generator is not ours to change, and the bench's pads do not reach free1, so the fix is in the bench's settings.
+We built that run's deck again from a run folder of `signoff sim signoff/rosense.toml trim_dac --corner fast --samples 4` with seed 4 and the bench with one pair a code, and saved every node from 70 µs. It stopped at 72.154 µs, 16.5 ns after the rising clock edge of clock 217, after eleven steps of 0.5 ns. Over its last three points free1 rises from 0.18 to 0.54 V as delay2's starved ramp crosses the threshold of free1's inverter, which ends the gap and starts p1e. One clock earlier the same nodes passed the same voltages at the same point of the clock, and the run went on. So the circuit does nothing new there. The step control cannot see an edge that a slow internal ramp sets off and took a 0.5 ns step across it, which is the failure described in Known traps, section 'Why whole-modulator runs stop on timestep too small'. The bench's pads do not reach free1, so the fix is in the bench's settings.
 
 ### Fix
 
-The deck holds the step short where the clock generator's delayed edges fall, with the step windows of the whole-modulator decks (doc/modulator_notes.md) made finer. Two unconnected 1 pF capacitors are driven in quadrature at 150 MHz from 6 to 34 ns after each rising and each falling clock edge, which covers the rise of free1, 16.5 ns after the rising edge in this run, and the latest edges that the clock_phases bench finds at every corner, up to 31.1 ns after a clock edge at slow (doc/clock_phases_notes.md). A test deck at reltol=1e-4 gave steps of at most 0.29 ns, median 0.20 ns, inside such a window and 0.5 ns outside.
+The deck holds the step short where the clock generator's delayed edges fall, with the step windows of the whole-modulator decks (doc/modulator_notes.md) made finer. Two unconnected 1 pF capacitors are driven in quadrature at 150 MHz from 6 to 34 ns after each rising and each falling clock edge, which covers the rise of free1, 16.5 ns after the rising edge in this run, and the latest edges that the clock_phases bench finds at every corner, up to 31.1 ns after a clock edge at slow with that clock generator and 27.7 ns with the present one (doc/clock_phases_notes.md). A test deck at reltol=1e-4 gave steps of at most 0.29 ns, median 0.20 ns, inside such a window and 0.5 ns outside.
 
 The rebuilt deck with windows to 30 ns passed 72.2 µs and ran to the end of its 76 µs. It took 1,149 time points a clock against 931 without the windows over the same 70 to 72.15 µs, and about 14 % more CPU time a microsecond.
 
-A full run of the two-order bench with the windows at fast on sample 4, from the same kind of rebuilt deck with the post script run on its output, reached the end in about 40 minutes side by side with other runs. It gave step_uv 175.2 µV, min_step_uv 171.3 µV and range_mv 10.869 mV, with a leak ratio of 1.463 and the two orders within 2.4 µV. This was one run from a rebuilt deck, not `signoff sim`, and the other samples at fast and every sample at tt have not been run with the new bench.
+A full run of the two-order bench with the windows at fast on sample 4, from the same kind of rebuilt deck with the post script run on its output, reached the end in about 40 minutes side by side with other runs. It gave step_uv 175.2 µV, min_step_uv 171.3 µV and range_mv 10.869 mV, with a leak ratio of 1.463 and the two orders within 2.4 µV. This was one run from a rebuilt deck, not `signoff sim`. On the present circuit, with the clock generator's slowed edges and the replica CMFB reference, `signoff sim signoff/rosense.toml trim_dac --corner fast --samples 0 -j 1` on the schematic gave step_uv 173.1 µV, min_step_uv 172.1 µV and range_mv 10.871 mV, with a leak ratio of 1.459 and the two orders within 1.2 µV. The mismatch samples at fast and tt, and sample 3 at slow, were not run with the new bench outside CI.
 
 
 ## Steps off at slow
