@@ -8,7 +8,8 @@ trim dac codes -63 to +63 on the first integrator
 .param calibrate=64
 .param sweep=88
 .param last=728
-.option method=gear reltol=1e-4
+* At a 10 ns step the trapezoidal rule came closer to a gear run at 2 ns than gear did.
+.option method=trap reltol=1e-4
 .option xtrtol=7
 .csparam tstep = {period/16}
 .csparam tstop = {tclk + last*period + tstrobe + 20n}
@@ -84,27 +85,30 @@ rtrim6 trim6_source trim6 50
 * rising clock edge, as the comparator would, which holds v1 near zero against
 * the untrimmed offset. With five clocks to a sweep unit, the unit's two halves
 * take opposite orders. The flags change three quarters into a clock, away from
-* the edge and the strobe.
+* the edge and the strobe. They and the window and strobe below are functions of
+* time rather than pulses, since they drive nothing of the circuit and a pulse's
+* corners would each cost the run a burst of short steps.
 vwindow_cal window_cal 0 pwl(0 0 {tclk+(calibrate+0.5)*period} 0 {tclk+(calibrate+0.5)*period+1n} 1
 + {tclk+(sweep+0.5)*period} 1 {tclk+(sweep+0.5)*period+1n} 0)
-vfirst_cal first_cal 0 pulse(0 1 {tclk+(calibrate+0.75)*period} 1n 1n {period-1n} {3*period})
-vsecond_cal second_cal 0 pulse(0 1 {tclk+(calibrate+1.75)*period} 1n 1n {period-1n} {3*period})
-vfirst_plus first_plus 0 pulse(0 1 {tclk+(sweep+0.75)*period} 1n 1n {period-1n} {5*period})
-vsecond_plus second_plus 0 pulse(0 1 {tclk+(sweep+1.75)*period} 1n 1n {period-1n} {5*period})
-vfirst_minus first_minus 0 pulse(0 1 {tclk+(sweep+2.75)*period} 1n 1n {period-1n} {5*period})
-vsecond_minus second_minus 0 pulse(0 1 {tclk+(sweep+3.75)*period} 1n 1n {period-1n} {5*period})
-vparity parity 0 pulse(0 1 {tclk+0.75*period} 1n 1n {period-1n} {2*period})
+.func every(start, width, repeat) {(time >= start) * (time - start - floor((time - start) / repeat) * repeat < width)}
+bfirst_cal first_cal 0 v = every(tclk+(calibrate+0.75)*period, period, 3*period)
+bsecond_cal second_cal 0 v = every(tclk+(calibrate+1.75)*period, period, 3*period)
+bfirst_plus first_plus 0 v = every(tclk+(sweep+0.75)*period, period, 5*period)
+bsecond_plus second_plus 0 v = every(tclk+(sweep+1.75)*period, period, 5*period)
+bfirst_minus first_minus 0 v = every(tclk+(sweep+2.75)*period, period, 5*period)
+bsecond_minus second_minus 0 v = every(tclk+(sweep+3.75)*period, period, 5*period)
+bparity parity 0 v = every(tclk+0.75*period, period, 2*period)
 bpair pair 0 v = v(window_cal) * v(second_cal) + v(second_plus) + v(second_minus)
 bmeasured measured 0 v = v(window_cal) * (v(first_cal) + v(second_cal))
 + + v(first_plus) + v(second_plus) + v(first_minus) + v(second_minus)
 * The comparator looks at v1 only in a window around the rising clock edge, where
 * v1 has settled, so its zero crossings in the phase-2 transient raise no events.
-vwindow window 0 pulse(0 1 {tclk-40n} 1n 1n {58n} {period})
+bwindow window 0 v = every(tclk-40n, 58n, period)
 babove above 0 v = v(window) * (0.5 + 0.5 * tanh((v(v1p) - v(v1n)) / 1m))
 .model level_digital adc_bridge(in_low=0.5 in_high=0.5)
 .model clock_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model digital_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-.model flop d_dff(clk_delay=5n ic=0)
+.model flop d_dff(clk_delay=9n ic=0)
 .model gate_and d_and
 .model gate_or d_or
 .model gate_not d_inverter
@@ -123,7 +127,7 @@ rd_b d_b_source d_b 50
 
 * SAMPLING STROBE
 * falls late in phase 1, where v1 and the pins are settled
-vstrobe strobe 0 pulse(1 0 {tclk+tstrobe} 1n 1n {period/2} {period})
+bstrobe strobe 0 v = 1 - every(tclk+tstrobe, period/2, period)
 
 * END OF PHASE 2
 * The leak is the charge left on the top plates when phase 2 ends. The summing
@@ -133,30 +137,41 @@ vstrobe strobe 0 pulse(1 0 {tclk+tstrobe} 1n 1n {period/2} {period})
 * p2e opens, until the next phase 2, so the strobe reads it with the other levels.
 * A small conductance while holding gives the node an operating point and moves
 * the held value by about 0.01 % of its distance from the summing node by the strobe.
-vtrack track 0 pulse(0 1 {tclk+0.6*period} 1n 1n {0.4*period-2.5n} {period})
+* The track starts over 20 ns, which the step control passes in a few steps.
+vtrack track 0 pulse(0 1 {tclk+0.6*period} 20n 1n {0.4*period-21.5n} {period})
 bhold 0 summing_end i = (v(track) + 0.1u) * (v(xint.sumn) - v(xint.sump) - v(summing_end)) * 10m
 chold summing_end 0 1p
 
-* STEP WINDOWS
-* The clock generator's delay ramps set off its last edges 14 to 31 ns after each
-* clock edge, where nothing marks them for the step control, and a 0.5 ns step
-* across the rise of free1 stopped the run at fast on mismatch sample 4 with
-* 'timestep too small'. These two unconnected capacitors, driven in quadrature at
-* 150 MHz from 6 to 34 ns after each clock edge, hold the step to about 0.3 ns there.
-* The envelope ramps over 1 ns so that the window's own ends are no edge.
-.param window_hz=150meg
-.param window_from=6n
-.param window_to=34n
-bwindow_sine window_sine 0 v = max(0, min(1, min((time - tclk - floor((time - tclk) / (period / 2)) * period / 2 - window_from) / 1n,
-+ (window_to - (time - tclk - floor((time - tclk) / (period / 2)) * period / 2)) / 1n))) * sin(2 * pi * window_hz * time)
-cwindow_sine window_sine 0 1p
-bwindow_cosine window_cosine 0 v = max(0, min(1, min((time - tclk - floor((time - tclk) / (period / 2)) * period / 2 - window_from) / 1n,
-+ (window_to - (time - tclk - floor((time - tclk) / (period / 2)) * period / 2)) / 1n))) * cos(2 * pi * window_hz * time)
-cwindow_cosine window_cosine 0 1p
+* PHASES
+* Ideal phases with the clock generator's edges at tt, from its bench, so that the
+* core is measured alone and the extracted integrator1 can run in its place. Edges
+* cross mid-supply at these times after the clock edge that sets them.
+.param edge=0.5n
+.param early_end=1.4n
+.param late_end=5.6n
+.param gap_start=7.1n
+.param gap_end=13.7n
+.param early_start=14.2n
+.param late_start=15.2n
+.param half={period/2}
+vp1e p1e_level 0 pulse(0 1 {tclk+early_start-edge/2} {edge} {edge} {half+early_end-early_start-edge} {period})
+vp1 p1_level 0 pulse(0 1 {tclk+late_start-edge/2} {edge} {edge} {half+late_end-late_start-edge} {period})
+vp2e p2e_level 0 pulse(0 1 {tclk+half+early_start-edge/2} {edge} {edge} {half+early_end-early_start-edge} {period})
+vp2 p2_level 0 pulse(0 1 {tclk+half+late_start-edge/2} {edge} {edge} {half+late_end-late_start-edge} {period})
+vgap gap_level 0 pulse(0 1 {tclk+gap_start-edge/2} {edge} {edge} {gap_end-gap_start-edge} {period})
+bp1e p1e 0 v = v(vdd) * v(p1e_level)
+bp1 p1 0 v = v(vdd) * v(p1_level)
+bp1_b p1_b 0 v = v(vdd) * (1 - v(p1_level))
+bp2e p2e 0 v = v(vdd) * v(p2e_level)
+bp2 p2 0 v = v(vdd) * v(p2_level)
+bp2_b p2_b 0 v = v(vdd) * (1 - v(p2_level))
+bgap gap 0 v = v(vdd) * v(gap_level)
+* d changes in the gap, where both DAC phases are low, as the comparator's does.
+bdac_a dac_a 0 v = v(vdd) * (v(d_level) * v(p1_level) + (1 - v(d_level)) * v(p2_level))
+bdac_b dac_b 0 v = v(vdd) * (v(d_level) * v(p2_level) + (1 - v(d_level)) * v(p1_level))
 
 * DEVICE UNDER TEST
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
-xphases vdd 0 clk d d_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dac_a dac_b gap clock_phases
 xint vdd 0 vinp vinn vref test trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + p1 p1_b p1e p2 p2_b p2e dac_a dac_b gap ib1 vcmi vcmo v1p v1n integrator1
 .include $ROOT/circuits/integrator1.sp
@@ -189,8 +204,7 @@ xload_v1n v1n 0 cparasitic c=40f
 set num_threads=1
 save v(strobe) v(vdd) v(v1p) v(v1n) v(xint.sump) v(xint.sumn) v(summing_end) v(d) v(pair)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(test) v(vinp) v(vinn)
-* A longer maximum step lets a Newton step diverge at a delayed phase edge (doc/modulator_notes.md).
-tran $&tstep $&tstop 0 0.5n
+tran $&tstep $&tstop 0 10n
 
 * Only the levels late in phase 1 are read, so a grid of 16 points a clock keeps the file small.
 linearize

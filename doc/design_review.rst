@@ -52,7 +52,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
    * - 14
      - medium
      - Measuring the trim DAC bit by bit misses the step at the sign change, where a fixed coupling from the toggled node adds +δ for positive codes and −δ for negative ones.
-     - The trim_dac bench measures every complete code from −63 to +63, so the steps from −1 to 0 and from 0 to +1 enter step_uv and min_step_uv.
+     - The trim_dac bench measures every complete code from −63 to +63 in the order 0, +1, −1, +2, −2 and so on, so the steps from −1 to 0 and from 0 to +1 enter step_uv and min_step_uv, and prints inl_uv against the line through codes 0 and +32. It runs integrator1 alone on ideal phases, 729 clocks in about 7 CPU minutes.
      - trim_step and trim_monotonic on the schematic, tests/test_trim_dac.py; on the extracted core once integrator1 is drawn
    * - 15
      - high

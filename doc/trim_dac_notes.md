@@ -16,11 +16,21 @@ Besides step_uv, min_step_uv and range_mv, the post script prints for every code
 
 ## Simulation settings
 
-The deck keeps the project's gear integration at reltol=1e-4. Over 100 clocks at tt, the two-clock change of v1 minus the summing-node voltage differs from a reltol=1e-5 run by at most 0.18 µV, against 4.2 µV at reltol=1e-3. At reltol=3e-4 the run stopped at 5.4 µs with 'timestep too small'.
+The bench drives the core with ideal phases, not with the clock generator. Each phase is a pulse whose edges cross mid-supply where the clock_phases bench puts them at tt (`signoff sim signoff/rosense.toml clock_phases --corner tt --samples 0`), with 0.5 ns edges. After the rising clock edge p2e falls at 1.4 ns, p2 at 5.6 ns, the gap lasts from 7.1 to 13.7 ns, p1e rises at 14.2 ns and p1 at 15.2 ns, and phase 2 repeats the same times after the falling edge. dac_a and dac_b follow p1 or p2 as d selects, and d changes at 9 ns, inside the gap, as the comparator's does. The core is then measured alone, the extracted integrator1 can take the schematic's place, and no internal edge of the clock generator stops the run (section Stop at fast on sample 4).
+
+The deck uses the trapezoidal rule at reltol=1e-4 with a 10 ns maximum step. The flags, the strobe and the comparator window are functions of time rather than pulses, since they drive nothing of the circuit and each corner of a pulse costs the run a burst of short steps, and the track and hold starts tracking over 20 ns. Runs of the whole 729 clocks at tt from scratch copies of the signoff run's deck, side by side with five other runs, gave these figures on the schematic.
+
+| setting | step_uv | min_step_uv | range_mv | inl_uv | pair_spread_uv | points a clock | CPU s |
+|---|---|---|---|---|---|---|---|
+| gear, 2 ns step, pulses (through `signoff sim`) | 171.98 | 171.48 | 10.807 | 0.50 | 0.14 | about 450 | 690 |
+| gear, 10 ns step, functions of time | 172.15 | 170.88 | 10.807 | 0.51 | 0.52 | 325 | 543 |
+| trapezoidal, 10 ns step, functions of time | 172.02 | 171.41 | 10.807 | 0.55 | 0.20 | 271 | 443 |
+
+The trapezoidal rule came within 0.1 µV of the 2 ns gear run in every step figure and took a third less CPU time, so the bench uses it. With the clock generator the same bench took 32 to 40 minutes a run.
+
+Through `signoff sim signoff/rosense.toml trim_dac --corner slow,fast --samples 0 -j 2` on the schematic, with the bench as committed, slow gave step_uv 172.61 µV, min_step_uv 168.89 µV, range_mv 10.754 mV and inl_uv 1.90 µV with the two orders within 4.9 µV, and fast gave 173.56 µV, 171.97 µV, 10.870 mV and 1.01 µV with the orders within 1.4 µV. Each run took about 7.7 CPU minutes beside six other runs. The mismatch samples were not run outside CI.
 
 ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present, which doubled the time points. The deck sets xtrtol=7, so the steering logic costs nothing measurable.
-
-The maximum step is 0.5 ns, and two step windows from 6 to 34 ns after each clock edge hold it to about 0.3 ns there (section Stop at fast on sample 4).
 
 ## Stop at fast on sample 4
 
@@ -38,6 +48,8 @@ The rebuilt deck with windows to 30 ns passed 72.2 µs and ran to the end of its
 
 A full run of the two-order bench with the windows at fast on sample 4, from the same kind of rebuilt deck with the post script run on its output, reached the end in about 40 minutes side by side with other runs. It gave step_uv 175.2 µV, min_step_uv 171.3 µV and range_mv 10.869 mV, with a leak ratio of 1.463 and the two orders within 2.4 µV. This was one run from a rebuilt deck, not `signoff sim`. On the present circuit, with the clock generator's slowed edges and the replica CMFB reference, `signoff sim signoff/rosense.toml trim_dac --corner fast --samples 0 -j 1` on the schematic gave step_uv 173.1 µV, min_step_uv 172.1 µV and range_mv 10.871 mV, with a leak ratio of 1.459 and the two orders within 1.2 µV. The mismatch samples at fast and tt, and sample 3 at slow, were not run with the new bench outside CI.
 
+
+The bench has since left the clock generator out and runs on ideal phases (section Simulation settings), so the step windows and the 0.5 ns step are gone from it.
 
 ## Steps off at slow
 
@@ -73,5 +85,5 @@ trim_step is met at slow on samples 1, 2 and 4. We stopped sample 3 early in thi
 |---|---|---|
 | slow at 42.4, 82.4 and 118.9 µs, and fast at 9.3, 49.4 and 106.0 µs: 'timestep too small', once naming node vref | The reference pin was a node of a few fF behind the source's 50 ohm. Every failure fell where the reference switches close, 178 ns after the rising clock edge at slow and 14 ns after it at fast. A run with a plain pulse for d failed the same way, so the steering logic was not the cause. | The deck puts a 1 pF pad and wire load on vref, vinp and vinn. |
 | 6 of the 12 runs of CI at slow and fast, still 'timestep too small' with the pads in place | A Newton step taken across the start of a delayed phase edge diverges, and the kit's MOS model turns the iterate into a NaN that every retry inherits (doc/modulator_notes.md). | The deck's maximum step is 0.5 ns, as in the whole-modulator runs. All four samples at slow and fast then run to the end. |
-| fast, sample 4, at 72.2 µs in CI after the clock generator and CMFB changes: 'timestep too small' | A 0.5 ns step across the rise of free1, 16.5 ns after the rising clock edge, where delay2's ramp ends the gap (section Stop at fast on sample 4). | Step windows of about 0.3 ns at most from 6 to 34 ns after each clock edge. |
+| fast, sample 4, at 72.2 µs in CI after the clock generator and CMFB changes: 'timestep too small' | A 0.5 ns step across the rise of free1, 16.5 ns after the rising clock edge, where delay2's ramp ends the gap (section Stop at fast on sample 4). | Step windows of about 0.3 ns at most from 6 to 34 ns after each clock edge, and later ideal phases in place of the clock generator. |
 | slow, samples 1 and 4: trim_step of 222.0 and 216.8 µV | The leak was taken from the summing node late in phase 1, while at slow it leaks at the end of phase 2 with a residual signed by d and nonlinear in v1 (section Steps off at slow). | The bench holds the summing node at the end of phase 2 and measures every code on two pairs of opposite d order. |
