@@ -16,9 +16,29 @@ xsample_p bottomp p1 inp_s vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 xsample_n bottomn p1 inn_s vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * shorting the bottom plates sends no common-mode charge, even with Cs+ and Cs- mismatched
 xshort bottomp p2 bottomn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 63.2 um square cmim, 6.0 pF, set by kT/C
-xcs_p topp bottomp cap_cmim w=63.2u l=63.2u
-xcs_n topn bottomn cap_cmim w=63.2u l=63.2u
+* Cs, Cr1 and Ci1 are built of one 19.95 um square cmim unit (0.600 pF), so the
+* layout can place them in common-centroid arrays. Ten units give Cs = Ci1 = 6.0 pF,
+* set by kT/C, and four give Cr1 = 2.4 pF, so Cr1/Cs = 0.40 exactly.
+xcs_p1 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p2 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p3 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p4 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p5 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p6 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p7 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p8 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p9 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_p10 topp bottomp cap_cmim w=19.95u l=19.95u
+xcs_n1 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n2 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n3 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n4 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n5 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n6 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n7 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n8 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n9 topn bottomn cap_cmim w=19.95u l=19.95u
+xcs_n10 topn bottomn cap_cmim w=19.95u l=19.95u
 xwire_bp bottomp vss cparasitic c=60f
 xwire_bn bottomn vss cparasitic c=60f
 
@@ -40,8 +60,15 @@ xwire_tn topn vss cparasitic c=40f
 * d = 1 puts the plus side's Cr1 at vss in phase 1 and at vref in phase 2, which
 * feeds back a negative input. Both bottom plates return to vss in the gap under top
 * plates held at vcmi, so each side draws exactly Cr1 vref per clock whatever the bitstream.
-xcr_p topp dacp cap_cmim w=40u l=40u
-xcr_n topn dacn cap_cmim w=40u l=40u
+* four units, 2.4 pF, sets the ±80 mV DAC full scale
+xcr_p1 topp dacp cap_cmim w=19.95u l=19.95u
+xcr_p2 topp dacp cap_cmim w=19.95u l=19.95u
+xcr_p3 topp dacp cap_cmim w=19.95u l=19.95u
+xcr_p4 topp dacp cap_cmim w=19.95u l=19.95u
+xcr_n1 topn dacn cap_cmim w=19.95u l=19.95u
+xcr_n2 topn dacn cap_cmim w=19.95u l=19.95u
+xcr_n3 topn dacn cap_cmim w=19.95u l=19.95u
+xcr_n4 topn dacn cap_cmim w=19.95u l=19.95u
 xref_p dacp dac_b vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgnd_p dacp dac_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgap_p dacp gap vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ returns Cr1 to vss well within the 10 ns gap at slow
@@ -55,9 +82,27 @@ xwire_dn dacn vss cparasitic c=40f
 xtrim vdd vss vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 p1 p2 topp topn trim_dac
 
 * INTEGRATING AMPLIFIER
-* 63.2 um square cmim, 6.0 pF, a1 = Cs / Ci1 = 1
-xci_p sumn outp cap_cmim w=63.2u l=63.2u
-xci_n sump outn cap_cmim w=63.2u l=63.2u
+* ten units, 6.0 pF, a1 = Cs / Ci1 = 1
+xci_p1 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p2 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p3 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p4 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p5 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p6 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p7 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p8 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p9 sumn outp cap_cmim w=19.95u l=19.95u
+xci_p10 sumn outp cap_cmim w=19.95u l=19.95u
+xci_n1 sump outn cap_cmim w=19.95u l=19.95u
+xci_n2 sump outn cap_cmim w=19.95u l=19.95u
+xci_n3 sump outn cap_cmim w=19.95u l=19.95u
+xci_n4 sump outn cap_cmim w=19.95u l=19.95u
+xci_n5 sump outn cap_cmim w=19.95u l=19.95u
+xci_n6 sump outn cap_cmim w=19.95u l=19.95u
+xci_n7 sump outn cap_cmim w=19.95u l=19.95u
+xci_n8 sump outn cap_cmim w=19.95u l=19.95u
+xci_n9 sump outn cap_cmim w=19.95u l=19.95u
+xci_n10 sump outn cap_cmim w=19.95u l=19.95u
 xwire_sp sump vss cparasitic c=30f
 xwire_sn sumn vss cparasitic c=30f
 xamp vdd vss sump sumn outp outn ib1 vcmo p1 p1_b p2 p2_b ota1
