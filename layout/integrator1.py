@@ -1,0 +1,540 @@
+import os
+import re
+import sys
+
+KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+sys.path += [os.path.join(KLAYOUT, "python"),
+             os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev PCell library
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build/layout/integrator1.gds")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("integrator1")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "NWell": (31, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    return cell
+
+
+def micron(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unp]?)", text)
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+# READ THE SCHEMATIC
+# The devices and their nets come from the circuit files, so the drawing and the
+# schematic can't disagree on a size or a connection.
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for line in open(os.path.join(ROOT, path)):
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subcircuits[words[1]] = {"ports": words[2:], "lines": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None:
+                current["lines"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix, nets, devices):
+    ports = subcircuits[name]["ports"]
+    for words in subcircuits[name]["lines"]:
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=") for word in words[1:] if "=" in word)
+        model, pins = nodes[-1], nodes[:-1]
+        mapped = [nets[pin] if pin in ports else prefix + pin for pin in pins]
+        instance = prefix + words[0].lower()
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], mapped))
+            flatten(subcircuits, model, instance + ".", inner, devices)
+        elif model in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"):
+            devices[instance] = {"model": model, "nets": mapped, "params": params}
+
+
+subcircuits = read_subcircuits(["circuits/integrator1.sp", "circuits/ota1.sp", "circuits/trim_dac.sp"])
+PORTS = subcircuits["integrator1"]["ports"]
+devices = {}
+flatten(subcircuits, "integrator1", "", {port: port for port in PORTS}, devices)
+
+# Internal nets take the flattened path with dots, as signoff's extraction writes it.
+def mos(name):
+    return devices[name]
+
+
+# CHANNEL
+# Every connection meets its net's own horizontal Metal3 track in one channel
+# between the transistor row and the capacitor arrays. Transistor terminals rise on
+# Metal2, capacitor nets descend on Metal5, so no two wires of different nets share
+# a layer where they cross.
+CHANNEL_BOTTOM = 16.0
+TRACK_PITCH = 0.7
+connections = {}
+
+
+def connect(net, x, kind):
+    connections.setdefault(net, []).append((x, kind))
+
+
+# TRANSISTOR ROW
+# Each finger is its own PCell with ng=1, so the common-centroid orders below can
+# interleave fingers of different devices. Every source, drain and gate reaches
+# the channel on its own Metal2 riser.
+row = []  # (x, finger width, device name, terminal nets)
+cursor = [0.0]
+
+
+def place_finger(name):
+    device = mos(name)
+    drain, gate, source, bulk = device["nets"]
+    width = micron(device["params"]["w"]) / int(device["params"].get("ng", "1"))
+    length = micron(device["params"]["l"])
+    pcell_name = "nmos" if device["model"] == "sg13_lv_nmos" else "pmos"
+    x = cursor[0]
+    pcell(pcell_name, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": 1}, x, 0)
+    shift = length - 0.13
+    # contact pads at the top of source and drain
+    for offset, net in ((0.15, source), (0.66 + shift, drain)):
+        box("Metal1", x + offset - 0.145, width - 0.26, x + offset + 0.145, width + 0.09)
+        square("Via1", x + offset, width - 0.085, 0.19)
+        riser(x + offset, width - 0.23, net)
+    # gate contact left of the finger, over field
+    gate_x, gate_y = x - 0.40, width + 0.58
+    box("GatPoly", x + 0.34, width, x + 0.34 + length, width + 0.76)
+    box("GatPoly", gate_x - 0.18, width + 0.40, x + 0.34 + length, width + 0.76)
+    square("Cont", gate_x, gate_y, 0.16)
+    square("Metal1", gate_x, gate_y, 0.31)
+    square("Via1", gate_x, gate_y, 0.19)
+    riser(gate_x, gate_y - 0.145, gate)
+    cursor[0] = x + 1.6 + shift
+    return width
+
+
+def riser(x, y, net):
+    box("Metal2", x - 0.1, y, x + 0.1, track_y(net) + 0.15)
+    square("Via2", x, track_y(net), 0.19)
+    connect(net, x, "riser")
+
+
+def place_tap(kind, net):
+    x = cursor[0]
+    if kind == "ptap":
+        pcell("ptap1", {}, x, 0)
+        centre = 0.39
+    else:
+        pcell("ntap1", {"w": "1u", "l": "1u"}, x, 0)
+        centre = 0.5
+    square("Via1", x + centre, centre, 0.19)
+    box("Metal1", x + centre - 0.2, centre - 0.2, x + centre + 0.2, centre + 0.2)
+    riser(x + centre, centre - 0.145, net)
+    cursor[0] = x + 2.0
+
+
+def place_group(names, well=None, tap_every=8):
+    """Places fingers in the given order; a PMOS group sits in one NWell tied to `well`."""
+    start = cursor[0]
+    cursor[0] += 1.2
+    tallest = 0.0
+    for index, name in enumerate(names):
+        if index % tap_every == 0:
+            place_tap("ntap" if well else "ptap", well or "vss")
+        tallest = max(tallest, place_finger(name))
+    place_tap("ntap" if well else "ptap", well or "vss")
+    if well:
+        box("NWell", start + 0.2, -0.6, cursor[0] - 0.4, tallest + 0.31)
+    cursor[0] += 2.0
+
+
+def fingers(name):
+    return [name] * int(devices[name]["params"].get("ng", "1"))
+
+
+def interleave(first, second, count):
+    """ABBA order of `count` fingers each."""
+    order = []
+    for index in range(count):
+        order += [first, second] if index % 2 == 0 else [second, first]
+    return order
+
+
+def group(prefix, model, exclude=()):
+    return [name for name in devices if name.startswith(prefix) and devices[name]["model"] == model
+            and name not in exclude]
+
+
+# ORDER OF THE ROW
+core = "xamp.xcore."
+cmfb = "xamp.xcmfb."
+trim = "xtrim."
+input_pair = [core + "xinput_p", core + "xinput_n"]
+sinks = [core + "xsink_p", core + "xsink_n"]
+sources = [core + "xsource_p", core + "xsource_n"]
+ota_vdd_pmos = [name for name in group(core, "sg13_lv_pmos", input_pair + sources + [core + "xreplica_input"])]
+groups = [
+    (sum((fingers(name) for name in group(trim, "sg13_lv_nmos")), []), None),
+    (sum((fingers(name) for name in group(trim, "sg13_lv_pmos")), []), "vdd"),
+    ([name for name in devices if name.startswith("x") and "." not in name and devices[name]["model"] == "sg13_lv_nmos"], None),
+    ([name for name in devices if "." not in name and devices[name]["model"] == "sg13_lv_pmos"], "vdd"),
+    (sum((fingers(name) for name in group(cmfb, "sg13_lv_nmos")), []), None),
+    (sum((fingers(name) for name in group(cmfb, "sg13_lv_pmos")), []), "vdd"),
+    (interleave(*sinks, 7) + sum((fingers(name) for name in group(core, "sg13_lv_nmos", sinks)), []), None),
+    (interleave(*sources, 2) + sum((fingers(name) for name in ota_vdd_pmos), []), "vdd"),
+    (interleave(*input_pair, 8), core + "tail"),
+    (fingers(core + "xreplica_input"), core + "replica_tail"),
+]
+
+# Tracks are given in order of first use, one per net.
+nets_in_order = []
+for names, well in groups:
+    for name in names:
+        drain, gate, source, bulk = devices[name]["nets"]
+        for net in (source, drain, gate):
+            if net not in nets_in_order:
+                nets_in_order.append(net)
+    for net in (well or "vss",):
+        if net not in nets_in_order:
+            nets_in_order.append(net)
+for name, device in devices.items():
+    if device["model"] == "cap_cmim":
+        for net in device["nets"]:
+            if net not in nets_in_order:
+                nets_in_order.append(net)
+for net in PORTS:
+    if net not in nets_in_order:
+        nets_in_order.append(net)
+TRACK = {net: CHANNEL_BOTTOM + TRACK_PITCH * index for index, net in enumerate(nets_in_order)}
+CHANNEL_TOP = CHANNEL_BOTTOM + TRACK_PITCH * len(nets_in_order)
+
+
+def track_y(net):
+    return TRACK[net]
+
+
+for names, well in groups:
+    place_group(names, well)
+ROW_END = cursor[0]
+
+
+# CAPACITOR NETS DOWN TO THE CHANNEL
+def descend(net, x, y_from):
+    """Metal5 from a bus end down to the net's track, with a via stack onto Metal3."""
+    y = track_y(net)
+    box("Metal5", x - 0.4, y - 0.4, x + 0.4, y_from)
+    square("Via4", x, y, 0.19)
+    square("Metal4", x, y, 0.5)
+    square("Via3", x, y, 0.19)
+    connect(net, x, "descent")
+
+
+def top_via(x, y):
+    """TopMetal1 to Metal5."""
+    square("TopVia1", x, y, 0.42)
+    square("TopMetal1", x, y, 1.8)
+    square("Metal5", x, y, 1.0)
+
+
+def via4(x, y, height=0.6):
+    square("Via4", x, y, 0.19)
+    box("Metal4", x - 0.3, y - height / 2, x + 0.3, y + height / 2)
+    square("Metal5", x, y, 0.6)
+
+
+# CONNECTIONS OF THE CHANNEL
+def draw_tracks():
+    for net, points in connections.items():
+        xs = [x for x, kind in points]
+        y = track_y(net)
+        box("Metal3", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+
+
+# UNIT ARRAYS
+# A unit's bottom plate (Metal5) drops the same stub across the gap below its row
+# and lands by Via4 on its net's Metal4 line, which leaves the array on the left.
+# Its top plate (TopMetal1) drops to a strap lower in that gap, which leaves on the
+# right. Vertical Metal5 buses beside the array run down to the channel. A dummy
+# has its top plate tied by TopVia1 to its own bottom plate, and the dummy ring's
+# bottom plates are merged and tied to vss.
+def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_width, line_pitch,
+               stub_width, bus_pitch, shields=False):
+    """grid[r][c] is a unit's bottom net, None for a dummy; tops[r] and slots[r] serve real rows."""
+    row_pitch = size + 1.2 + gap
+    rows, columns = len(grid), len(grid[0])
+    array_left = left - 0.6
+    array_right = left + (columns - 1) * column_pitch + size + 0.6
+    array_top = bottom + (rows - 1) * row_pitch + size + 0.6
+    left_nets = []
+    for slot_nets in slots:
+        for net in slot_nets:
+            if net is not None and net not in left_nets:
+                left_nets.append(net)
+    if shields:
+        left_nets.insert(0, "vss")
+    right_nets = []
+    for net in tops:
+        if net is not None and net not in right_nets:
+            right_nets.append(net)
+    left_bus = {net: array_left - 2.0 - k * bus_pitch for k, net in enumerate(left_nets)}
+    right_bus = {net: array_right + 2.5 + k * bus_pitch for k, net in enumerate(right_nets)}
+    bus_extent = {}
+
+    def line_y(y, slot):
+        if shields:
+            return y - 0.6 - 1.0 - line_width / 2 - (2 * slot + 1) * line_pitch
+        return y - 0.6 - 1.0 - line_width / 2 - slot * line_pitch
+
+    slot_count = max(len(slot_nets) for slot_nets in slots)
+    stub_length = 1.0 + (2 * slot_count + 1 if shields else slot_count) * line_pitch
+    strap_top_offset = 1.8
+    for r in range(rows):
+        y = bottom + r * row_pitch
+        real = [c for c in range(columns) if grid[r][c] is not None]
+        for c in range(columns):
+            x = left + c * column_pitch
+            pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+            centre = x + size / 2
+            net = grid[r][c]
+            if net is None:
+                # dummy: top plate to its own bottom plate beside it, outside the MIM
+                side = -1 if c == 0 else 1
+                via_x = x - 1.2 if side < 0 else x + size + 1.2
+                box("Metal5", x + (0 if side < 0 else size), y + size / 2 - 1.0, via_x + side * 0.6, y + size / 2 + 1.0)
+                box("TopMetal1", centre, y + size / 2 - 0.9, via_x + side * 0.63, y + size / 2 + 0.9)
+                square("TopVia1", via_x, y + size / 2, 0.42)
+                continue
+            box("Metal5", centre - stub_width / 2, y - 0.6 - stub_length, centre + stub_width / 2, y - 0.6)
+            via4(centre, line_y(y, slots[r].index(net)))
+            if size > 5:
+                box("TopMetal1", centre - 0.9, y + size / 2, centre + 0.9, y - strap_top_offset)
+        if real:
+            first = left + real[0] * column_pitch + size / 2
+            last = left + real[-1] * column_pitch + size / 2
+            for slot, net in enumerate(slots[r]):
+                if net is None:
+                    continue
+                ly = line_y(y, slot)
+                box("Metal4", left_bus[net] - 0.5, ly - line_width / 2, last + 0.5, ly + line_width / 2)
+                via4(left_bus[net], ly)
+                bus_extent.setdefault(net, []).append(ly)
+            if shields:
+                for slot in range(slot_count + 1):
+                    ly = line_y(y, slot) + line_pitch
+                    box("Metal4", left_bus["vss"] - 0.5, ly - line_width / 2, array_right, ly + line_width / 2)
+                    via4(left_bus["vss"], ly)
+                    bus_extent.setdefault("vss", []).append(ly)
+            net = tops[r]
+            if size > 5:
+                strap = y - strap_top_offset - 0.9
+                box("TopMetal1", first - 0.9, strap - 0.9, right_bus[net] + 0.9, strap + 0.9)
+            else:
+                strap = y + size / 2
+                box("TopMetal1", first - 0.9, strap - 0.82, right_bus[net] + 0.9, strap + 0.82)
+            top_via(right_bus[net], strap)
+            bus_extent.setdefault("top " + net, []).append(strap)
+
+    # merge the dummy ring's bottom plates
+    for r in range(rows):
+        y = bottom + r * row_pitch
+        for c in range(columns):
+            x = left + c * column_pitch
+            if grid[r][c] is not None:
+                continue
+            if c + 1 < columns and grid[r][c + 1] is None:
+                box("Metal5", x + size, y - 0.6, x + column_pitch, y + size + 0.6)
+            if r + 1 < rows and grid[r + 1][c] is None:
+                box("Metal5", x - 0.6, y + size, x + size + 0.6, y + row_pitch)
+
+    # buses down to the channel
+    for net in left_nets:
+        descend(net, left_bus[net], max(bus_extent[net]) + 0.3)
+    for net in right_nets:
+        descend(net, right_bus[net], max(bus_extent["top " + net]) + 0.5)
+    if any(cell is None for cell in grid[0]):
+        descend("vss", left + size / 2, bottom - 0.6)
+    return array_left - 2.0 - len(left_nets) * bus_pitch, right_bus[right_nets[-1]] + 2.0, array_top
+
+
+def single_capacitor(name, x, y):
+    """A lone cmim with its bottom and top plates each on a Metal5 descent."""
+    device = devices[name]
+    size = micron(device["params"]["w"])
+    top_net, bottom_net = device["nets"]
+    pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+    descend(bottom_net, x + 0.4, y - 0.6 + 0.01)
+    via_x, via_y = x + size - 0.9, y - 2.6
+    box("TopMetal1", via_x - 0.9, via_y, via_x + 0.9, y + size / 2)
+    top_via(via_x, via_y)
+    descend(top_net, via_x, via_y)
+    return x + size + 4.0
+
+
+# ARRAY CONTENTS
+ARRAY_BOTTOM = CHANNEL_TOP + 8.0
+
+# Trim DAC: one array of 9 rows by 14 columns, the plus side's 63 units on the
+# left and the minus side's mirrored on the right. Each bank is spread point-
+# symmetrically about its half's centre, so every bank shares the half's centroid.
+def trim_half(side):
+    cells = [(r, c) for r in range(9) for c in range(7)]
+    bank = {(4, 3): 0, (4, 2): 1, (4, 4): 1, (3, 3): 2, (5, 3): 2, (4, 1): 2, (4, 5): 2}
+    for cell in ((3, 2), (3, 4), (5, 2), (5, 4), (2, 3), (6, 3), (4, 0), (4, 6)):
+        bank[cell] = 3
+    pairs = [cell for cell in cells if cell not in bank and cell < (8 - cell[0], 6 - cell[1])]
+    for index, (r, c) in enumerate(pairs):
+        value = 4 if index % 3 == 1 else 5
+        bank[(r, c)] = bank[(8 - r, 6 - c)] = value
+    counts = [list(bank.values()).count(k) for k in range(6)]
+    assert counts == [1, 2, 4, 8, 16, 32], counts
+    return [[f"xtrim.bank{bank[(r, c)]}{side}" for c in range(7)] for r in range(9)]
+
+
+plus, minus = trim_half("p"), trim_half("n")
+trim_grid = [plus[r] + minus[r][::-1] for r in range(9)]
+trim_slots = [[f"xtrim.bank{k}p" for k in range(6)] + [f"xtrim.bank{k}n" for k in range(6)]] * 9
+TRIM_LEFT = 20.0
+
+
+def trim_array(left, bottom):
+    # The two halves are drawn as one array whose lines stop at the middle: the
+    # plus banks leave on the left, the minus banks on the right.
+    size, pitch = 1.8, 4.0
+    row_pitch = size + 1.2 + 9.6
+    line_width, line_pitch = 0.3, 0.6
+    stub_length = 1.0 + 13 * line_pitch
+    middle = left + 7 * pitch - 1.1
+    plus_bus = {k: left - 0.6 - 2.0 - (k + 1) * 2.0 for k in range(6)}
+    minus_bus = {k: left + 13 * pitch + size + 0.6 + 2.0 + (k + 2) * 2.0 for k in range(6)}
+    vss_bus = left - 0.6 - 2.0
+    top_bus = {"p": left - 0.6 - 2.0 - 7 * 2.0, "n": left + 13 * pitch + size + 0.6 + 2.0 + 2.0}
+    width = left + 13 * pitch + size
+    extent = {}
+    for r in range(9):
+        y = bottom + r * row_pitch
+        for c in range(14):
+            x = left + c * pitch
+            pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+            net = trim_grid[r][c]
+            bit = int(net[len("xtrim.bank")])
+            centre = x + size / 2
+            box("Metal5", centre - 0.3, y - 0.6 - stub_length, centre + 0.3, y - 0.6)
+            via4(centre, y - 0.6 - 1.0 - line_width / 2 - (2 * bit + 1) * line_pitch, line_width)
+        for slot in range(13):
+            ly = y - 0.6 - 1.0 - line_width / 2 - slot * line_pitch
+            if slot % 2 == 0:
+                box("Metal4", vss_bus - 0.5, ly - line_width / 2, width + 0.6, ly + line_width / 2)
+                via4(vss_bus, ly, line_width)
+                extent.setdefault("vss", []).append(ly)
+            else:
+                bit = slot // 2
+                box("Metal4", plus_bus[bit] - 0.5, ly - line_width / 2, middle - 0.3, ly + line_width / 2)
+                via4(plus_bus[bit], ly, line_width)
+                box("Metal4", middle + 0.3, ly - line_width / 2, minus_bus[bit] + 0.5, ly + line_width / 2)
+                via4(minus_bus[bit], ly, line_width)
+                extent.setdefault(bit, []).append(ly)
+        # top plates: one TopMetal1 strap a row on each half
+        strap = y + size / 2
+        box("TopMetal1", top_bus["p"] - 0.9, strap - 0.82, middle - 1.0, strap + 0.82)
+        box("TopMetal1", middle + 1.0, strap - 0.82, top_bus["n"] + 0.9, strap + 0.82)
+        top_via(top_bus["p"], strap)
+        top_via(top_bus["n"], strap)
+        extent.setdefault("top", []).append(strap)
+    descend("vss", vss_bus, max(extent["vss"]) + 0.3)
+    for bit in range(6):
+        descend(f"xtrim.bank{bit}p", plus_bus[bit], max(extent[bit]) + 0.3)
+        descend(f"xtrim.bank{bit}n", minus_bus[bit], max(extent[bit]) + 0.3)
+    descend("topp", top_bus["p"], max(extent["top"]) + 0.5)
+    descend("topn", top_bus["n"], max(extent["top"]) + 0.5)
+    return minus_bus[5] + 3.0
+
+
+x_next = trim_array(TRIM_LEFT, ARRAY_BOTTOM + 6.0)
+
+# Sampling, reference and integrating capacitors: rows p n n p inside a dummy
+# ring, so each pair of sides shares one centroid. In a row, S is Cs and R is Cr1
+# in the order S S R S R S S, centred on the row's middle.
+UNIT = 19.95
+PITCH = UNIT + 3.5
+GAP = 6.0
+main_grid = [[None] * 9]
+main_tops, main_slots = [None], [[]]
+for side in "pnnp":
+    sample, dac = f"bottom{side}", f"dac{side}"
+    main_grid.append([None] + [sample, sample, dac, sample, dac, sample, sample] + [None])
+    main_tops.append(f"top{side}")
+    main_slots.append([sample, dac])
+main_grid.append([None] * 9)
+main_tops.append(None)
+main_slots.append([])
+x_next += 12.0
+_, x_next, _ = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, main_grid, main_tops, main_slots,
+                          1.0, 2.0, 2.0, 2.5)
+
+# Ci1: ten units a side, the same rows p n n p.
+ci_grid = [[None] * 7]
+ci_tops, ci_slots = [None], [[]]
+for side, top_net, bottom_net in (("p", "sumn", "outp"), ("n", "sump", "outn"),
+                                  ("n", "sump", "outn"), ("p", "sumn", "outp")):
+    ci_grid.append([None] + [bottom_net] * 5 + [None])
+    ci_tops.append(top_net)
+    ci_slots.append([bottom_net])
+ci_grid.append([None] * 7)
+ci_tops.append(None)
+ci_slots.append([])
+x_next += 8.0
+_, x_next, _ = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, ci_grid, ci_tops, ci_slots,
+                          1.0, 2.0, 2.0, 2.5)
+
+# CMFB capacitors beside the amplifier
+x_next += 4.0
+for name in (cmfb + "xsense_p", cmfb + "xsense_n", cmfb + "xswitched_p", cmfb + "xswitched_n"):
+    x_next = single_capacitor(name, x_next, ARRAY_BOTTOM + 2.0)
+
+draw_tracks()
+
+# PORT LABELS
+for net in PORTS:
+    xs = [x for x, kind in connections.get(net, [])]
+    if not xs:
+        print(f"port {net} has no connection", file=sys.stderr)
+        continue
+    x, y = min(xs), track_y(net)
+    box("Metal3.pin", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+    top.shapes(LAYER["Metal3.text"]).insert(db.DText(net, db.DTrans(x, y)))
+    top.shapes(LAYER["Metal3.pin"]).insert(db.DText(net, db.DTrans(x, y)))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}: {len(devices)} devices, {len(nets_in_order)} tracks, row {ROW_END:.1f} um")
