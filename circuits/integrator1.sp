@@ -39,8 +39,6 @@ xcs_n7 topn bottomn cap_cmim w=19.95u l=19.95u
 xcs_n8 topn bottomn cap_cmim w=19.95u l=19.95u
 xcs_n9 topn bottomn cap_cmim w=19.95u l=19.95u
 xcs_n10 topn bottomn cap_cmim w=19.95u l=19.95u
-xwire_bp bottomp vss cparasitic c=60f
-xwire_bn bottomn vss cparasitic c=60f
 
 * TOP PLATES
 * The early phases open these before the bottom plates, so the charge they inject
@@ -53,8 +51,6 @@ xhold_p topp gap vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 xhold_n topn gap vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsum_p topp p2e sumn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsum_n topn p2e sump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xwire_tp topp vss cparasitic c=40f
-xwire_tn topn vss cparasitic c=40f
 
 * ONE-BIT DAC
 * d = 1 puts the plus side's Cr1 at vss in phase 1 and at vref in phase 2, which
@@ -75,8 +71,6 @@ xgap_p dacp gap vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 xref_n dacn dac_a vref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgnd_n dacn dac_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgap_n dacn gap vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xwire_dp dacp vss cparasitic c=40f
-xwire_dn dacn vss cparasitic c=40f
 
 * TRIM DAC
 xtrim vdd vss vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 p1 p2 topp topn trim_dac
@@ -103,8 +97,6 @@ xci_n7 sump outn cap_cmim w=19.95u l=19.95u
 xci_n8 sump outn cap_cmim w=19.95u l=19.95u
 xci_n9 sump outn cap_cmim w=19.95u l=19.95u
 xci_n10 sump outn cap_cmim w=19.95u l=19.95u
-xwire_sp sump vss cparasitic c=30f
-xwire_sn sumn vss cparasitic c=30f
 xamp vdd vss sump sumn outp outn ib1 vcmo p1 p1_b p2 p2_b ota1
 
 .ends integrator1

@@ -55,8 +55,6 @@ xref_p togglep phase_a vref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 xgnd_p togglep phase_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xref_n togglen phase_b vref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgnd_n togglen phase_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwire_tp togglep vss cparasitic c=40f
-xwire_tn togglen vss cparasitic c=40f
 
 * BIT COMPLEMENTS
 xinv5_p bit5_b trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
