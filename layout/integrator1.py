@@ -236,6 +236,14 @@ for name, device in devices.items():
 for net in PORTS:
     if net not in nets_in_order:
         nets_in_order.append(net)
+# The bank tracks lie lowest, each between two static nets, and the top plates and
+# summing nodes highest, so that no bank runs beside a net that the trim charge
+# reaches (design review, finding 6).
+bank_tracks = ["vss"]
+for bit in range(5, -1, -1):
+    bank_tracks += [f"xtrim.bank{bit}p", f"trim{bit}", f"xtrim.bank{bit}n", f"xtrim.bit{bit}_b"]
+summing = ["topp", "topn", "sump", "sumn"]
+nets_in_order = bank_tracks + [net for net in nets_in_order if net not in bank_tracks + summing] + summing
 TRACK = {net: CHANNEL_BOTTOM + TRACK_PITCH * index for index, net in enumerate(nets_in_order)}
 CHANNEL_TOP = CHANNEL_BOTTOM + TRACK_PITCH * len(nets_in_order)
 
@@ -424,7 +432,7 @@ def trim_half(side):
 plus, minus = trim_half("p"), trim_half("n")
 trim_grid = [plus[r] + minus[r][::-1] for r in range(9)]
 trim_slots = [[f"xtrim.bank{k}p" for k in range(6)] + [f"xtrim.bank{k}n" for k in range(6)]] * 9
-TRIM_LEFT = 20.0
+TRIM_LEFT = 24.0
 
 
 def trim_array(left, bottom):
@@ -435,11 +443,17 @@ def trim_array(left, bottom):
     line_width, line_pitch = 0.3, 0.6
     stub_length = 1.0 + 13 * line_pitch
     middle = left + 7 * pitch - 1.1
-    plus_bus = {k: left - 0.6 - 2.0 - (k + 1) * 2.0 for k in range(6)}
-    minus_bus = {k: left + 13 * pitch + size + 0.6 + 2.0 + (k + 2) * 2.0 for k in range(6)}
-    vss_bus = left - 0.6 - 2.0
-    top_bus = {"p": left - 0.6 - 2.0 - 7 * 2.0, "n": left + 13 * pitch + size + 0.6 + 2.0 + 2.0}
-    width = left + 13 * pitch + size
+    # Each half's top straps meet a TopMetal1 spine beside the array, which leaves
+    # over the top and comes down beyond the bank buses behind a vss bus. No bank
+    # route then runs beside or under a top-plate wire (design review, finding 6).
+    edge_left, edge_right = left - 0.6, left + 13 * pitch + size + 0.6
+    array_top = bottom + 8 * row_pitch + size + 0.6
+    spine = {"p": edge_left - 2.5, "n": edge_right + 2.5}
+    vss_bus = {"p": edge_left - 4.5, "n": edge_right + 4.5}
+    plus_bus = {k: edge_left - 6.5 - k * 2.0 for k in range(6)}
+    minus_bus = {k: edge_right + 6.5 + k * 2.0 for k in range(6)}
+    shield_bus = {"p": edge_left - 18.5, "n": edge_right + 18.5}
+    top_bus = {"p": edge_left - 20.5, "n": edge_right + 20.5}
     extent = {}
     for r in range(9):
         y = bottom + r * row_pitch
@@ -454,30 +468,46 @@ def trim_array(left, bottom):
         for slot in range(13):
             ly = y - 0.6 - 1.0 - line_width / 2 - slot * line_pitch
             if slot % 2 == 0:
-                box("Metal4", vss_bus - 0.5, ly - line_width / 2, width + 0.6, ly + line_width / 2)
-                via4(vss_bus, ly, line_width)
+                box("Metal4", vss_bus["p"] - 0.5, ly - line_width / 2, vss_bus["n"] + 0.5, ly + line_width / 2)
+                via4(vss_bus["p"], ly, line_width)
+                via4(vss_bus["n"], ly, line_width)
                 extent.setdefault("vss", []).append(ly)
             else:
+                # a bank line runs only as far as its last unit in the row
                 bit = slot // 2
-                box("Metal4", plus_bus[bit] - 0.5, ly - line_width / 2, middle - 0.3, ly + line_width / 2)
-                via4(plus_bus[bit], ly, line_width)
-                box("Metal4", middle + 0.3, ly - line_width / 2, minus_bus[bit] + 0.5, ly + line_width / 2)
-                via4(minus_bus[bit], ly, line_width)
-                extent.setdefault(bit, []).append(ly)
+                plus_units = [left + c * pitch + size / 2 for c in range(7)
+                              if trim_grid[r][c] == f"xtrim.bank{bit}p"]
+                minus_units = [left + c * pitch + size / 2 for c in range(7, 14)
+                               if trim_grid[r][c] == f"xtrim.bank{bit}n"]
+                if plus_units:
+                    box("Metal4", plus_bus[bit] - 0.5, ly - line_width / 2, max(plus_units) + 0.3, ly + line_width / 2)
+                    via4(plus_bus[bit], ly, line_width)
+                    extent.setdefault(("p", bit), []).append(ly)
+                if minus_units:
+                    box("Metal4", min(minus_units) - 0.3, ly - line_width / 2, minus_bus[bit] + 0.5, ly + line_width / 2)
+                    via4(minus_bus[bit], ly, line_width)
+                    extent.setdefault(("n", bit), []).append(ly)
         # top plates: one TopMetal1 strap a row on each half
         strap = y + size / 2
-        box("TopMetal1", top_bus["p"] - 0.9, strap - 0.82, middle - 1.0, strap + 0.82)
-        box("TopMetal1", middle + 1.0, strap - 0.82, top_bus["n"] + 0.9, strap + 0.82)
-        top_via(top_bus["p"], strap)
-        top_via(top_bus["n"], strap)
+        box("TopMetal1", spine["p"] - 0.9, strap - 0.82, middle - 1.0, strap + 0.82)
+        box("TopMetal1", middle + 1.0, strap - 0.82, spine["n"] + 0.9, strap + 0.82)
         extent.setdefault("top", []).append(strap)
-    descend("vss", vss_bus, max(extent["vss"]) + 0.3)
+    over = array_top + 3.0
+    for side in "pn":
+        box("TopMetal1", spine[side] - 0.9, min(extent["top"]) - 0.82, spine[side] + 0.9, over + 0.9)
+        box("TopMetal1", spine[side], over - 0.9, top_bus[side], over + 0.9)
+        top_via(top_bus[side], over)
+        descend("vss", vss_bus[side], max(extent["vss"]) + 0.3)
+        # vss Metal5 under the spine, between it and the bank lines that pass below
+        inner = spine[side] + (1.2 if side == "p" else -1.2)
+        box("Metal5", vss_bus[side], min(extent["vss"]) - 0.3, inner, max(extent["vss"]) + 0.3)
+        descend("vss", shield_bus[side], array_top)
     for bit in range(6):
-        descend(f"xtrim.bank{bit}p", plus_bus[bit], max(extent[bit]) + 0.3)
-        descend(f"xtrim.bank{bit}n", minus_bus[bit], max(extent[bit]) + 0.3)
-    descend("topp", top_bus["p"], max(extent["top"]) + 0.5)
-    descend("topn", top_bus["n"], max(extent["top"]) + 0.5)
-    return minus_bus[5] + 3.0
+        descend(f"xtrim.bank{bit}p", plus_bus[bit], max(extent[("p", bit)]) + 0.3)
+        descend(f"xtrim.bank{bit}n", minus_bus[bit], max(extent[("n", bit)]) + 0.3)
+    descend("topp", top_bus["p"], over)
+    descend("topn", top_bus["n"], over)
+    return top_bus["n"] + 3.0
 
 
 x_next = trim_array(TRIM_LEFT, ARRAY_BOTTOM + 6.0)
