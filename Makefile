@@ -1,7 +1,10 @@
 SIM = signoff sim signoff/rosense.toml $(if $(JOBS),-j $(JOBS))
 SEED ?= 4
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: typ corners trim test blocks ota1-offset signoff clean
+.PHONY: typ corners trim test blocks ota1-offset layout signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -29,6 +32,15 @@ ota1-offset:
 
 test:
 	python3 -m pytest -q tests
+
+# Density is left to the macro's top level, as in signoff's own drc check.
+layout:
+	$(PYTHON_EXE) layout/integrator1.py
+	rm -rf build/layout/drc
+	$(PYTHON_EXE) $(DRC) --path=build/layout/integrator1.gds --topcell=integrator1 \
+		--run_dir=build/layout/drc --mp=1 --no_density
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON_EXE) layout/picture.py
 
 signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
