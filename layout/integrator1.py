@@ -242,7 +242,8 @@ for net in PORTS:
 bank_tracks = ["vss"]
 for bit in range(5, -1, -1):
     bank_tracks += [f"xtrim.bank{bit}p", f"trim{bit}", f"xtrim.bank{bit}n", f"xtrim.bit{bit}_b"]
-summing = ["topp", "topn", "sump", "sumn"]
+# Static nets separate the four, which would otherwise couple side to side.
+summing = ["vdd", "topp", "test", "sumn", "vcmo", "sump", "trim6", "topn", "vcmi"]
 nets_in_order = bank_tracks + [net for net in nets_in_order if net not in bank_tracks + summing] + summing
 TRACK = {net: CHANNEL_BOTTOM + TRACK_PITCH * index for index, net in enumerate(nets_in_order)}
 CHANNEL_TOP = CHANNEL_BOTTOM + TRACK_PITCH * len(nets_in_order)
