@@ -84,17 +84,14 @@ def flatten(subcircuits, name, prefix, nets, devices):
             flatten(subcircuits, model, instance + ".", inner, devices)
         elif model in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"):
             devices[instance] = {"model": model, "nets": mapped, "params": params}
+        else:
+            raise SystemExit(f"{instance}: no drawing for model {model}")
 
 
 subcircuits = read_subcircuits(["circuits/integrator1.sp", "circuits/ota1.sp", "circuits/trim_dac.sp"])
 PORTS = subcircuits["integrator1"]["ports"]
 devices = {}
 flatten(subcircuits, "integrator1", "", {port: port for port in PORTS}, devices)
-
-# Internal nets take the flattened path with dots, as signoff's extraction writes it.
-def mos(name):
-    return devices[name]
-
 
 # CHANNEL
 # Every connection meets its net's own horizontal Metal3 track in one channel
@@ -106,20 +103,19 @@ TRACK_PITCH = 0.7
 connections = {}
 
 
-def connect(net, x, kind):
-    connections.setdefault(net, []).append((x, kind))
+def connect(net, x):
+    connections.setdefault(net, []).append(x)
 
 
 # TRANSISTOR ROW
 # Each finger is its own PCell with ng=1, so the common-centroid orders below can
 # interleave fingers of different devices. Every source, drain and gate reaches
 # the channel on its own Metal2 riser.
-row = []  # (x, finger width, device name, terminal nets)
 cursor = [0.0]
 
 
 def place_finger(name):
-    device = mos(name)
+    device = devices[name]
     drain, gate, source, bulk = device["nets"]
     width = micron(device["params"]["w"]) / int(device["params"].get("ng", "1"))
     length = micron(device["params"]["l"])
@@ -147,7 +143,7 @@ def place_finger(name):
 def riser(x, y, net):
     box("Metal2", x - 0.1, y, x + 0.1, track_y(net) + 0.15)
     square("Via2", x, track_y(net), 0.19)
-    connect(net, x, "riser")
+    connect(net, x)
 
 
 def place_tap(kind, net):
@@ -266,7 +262,7 @@ def descend(net, x, y_from):
     square("Via4", x, y, 0.19)
     square("Metal4", x, y, 0.5)
     square("Via3", x, y, 0.19)
-    connect(net, x, "descent")
+    connect(net, x)
 
 
 def top_via(x, y):
@@ -284,8 +280,7 @@ def via4(x, y, height=0.6):
 
 # CONNECTIONS OF THE CHANNEL
 def draw_tracks():
-    for net, points in connections.items():
-        xs = [x for x, kind in points]
+    for net, xs in connections.items():
         y = track_y(net)
         box("Metal3", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
 
@@ -298,20 +293,17 @@ def draw_tracks():
 # has its top plate tied by TopVia1 to its own bottom plate, and the dummy ring's
 # bottom plates are merged and tied to vss.
 def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_width, line_pitch,
-               stub_width, bus_pitch, shields=False):
+               stub_width, bus_pitch):
     """grid[r][c] is a unit's bottom net, None for a dummy; tops[r] and slots[r] serve real rows."""
     row_pitch = size + 1.2 + gap
     rows, columns = len(grid), len(grid[0])
     array_left = left - 0.6
     array_right = left + (columns - 1) * column_pitch + size + 0.6
-    array_top = bottom + (rows - 1) * row_pitch + size + 0.6
     left_nets = []
     for slot_nets in slots:
         for net in slot_nets:
-            if net is not None and net not in left_nets:
+            if net not in left_nets:
                 left_nets.append(net)
-    if shields:
-        left_nets.insert(0, "vss")
     right_nets = []
     for net in tops:
         if net is not None and net not in right_nets:
@@ -321,12 +313,9 @@ def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_wi
     bus_extent = {}
 
     def line_y(y, slot):
-        if shields:
-            return y - 0.6 - 1.0 - line_width / 2 - (2 * slot + 1) * line_pitch
         return y - 0.6 - 1.0 - line_width / 2 - slot * line_pitch
 
-    slot_count = max(len(slot_nets) for slot_nets in slots)
-    stub_length = 1.0 + (2 * slot_count + 1 if shields else slot_count) * line_pitch
+    stub_length = 1.0 + max(len(slot_nets) for slot_nets in slots) * line_pitch
     strap_top_offset = 1.8
     for r in range(rows):
         y = bottom + r * row_pitch
@@ -346,31 +335,18 @@ def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_wi
                 continue
             box("Metal5", centre - stub_width / 2, y - 0.6 - stub_length, centre + stub_width / 2, y - 0.6)
             via4(centre, line_y(y, slots[r].index(net)))
-            if size > 5:
-                box("TopMetal1", centre - 0.9, y + size / 2, centre + 0.9, y - strap_top_offset)
+            box("TopMetal1", centre - 0.9, y + size / 2, centre + 0.9, y - strap_top_offset)
         if real:
             first = left + real[0] * column_pitch + size / 2
             last = left + real[-1] * column_pitch + size / 2
             for slot, net in enumerate(slots[r]):
-                if net is None:
-                    continue
                 ly = line_y(y, slot)
                 box("Metal4", left_bus[net] - 0.5, ly - line_width / 2, last + 0.5, ly + line_width / 2)
                 via4(left_bus[net], ly)
                 bus_extent.setdefault(net, []).append(ly)
-            if shields:
-                for slot in range(slot_count + 1):
-                    ly = line_y(y, slot) + line_pitch
-                    box("Metal4", left_bus["vss"] - 0.5, ly - line_width / 2, array_right, ly + line_width / 2)
-                    via4(left_bus["vss"], ly)
-                    bus_extent.setdefault("vss", []).append(ly)
             net = tops[r]
-            if size > 5:
-                strap = y - strap_top_offset - 0.9
-                box("TopMetal1", first - 0.9, strap - 0.9, right_bus[net] + 0.9, strap + 0.9)
-            else:
-                strap = y + size / 2
-                box("TopMetal1", first - 0.9, strap - 0.82, right_bus[net] + 0.9, strap + 0.82)
+            strap = y - strap_top_offset - 0.9
+            box("TopMetal1", first - 0.9, strap - 0.9, right_bus[net] + 0.9, strap + 0.9)
             top_via(right_bus[net], strap)
             bus_extent.setdefault("top " + net, []).append(strap)
 
@@ -393,7 +369,7 @@ def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_wi
         descend(net, right_bus[net], max(bus_extent["top " + net]) + 0.5)
     if any(cell is None for cell in grid[0]):
         descend("vss", left + size / 2, bottom - 0.6)
-    return array_left - 2.0 - len(left_nets) * bus_pitch, right_bus[right_nets[-1]] + 2.0, array_top
+    return right_bus[right_nets[-1]] + 2.0
 
 
 def single_capacitor(name, x, y):
@@ -530,8 +506,8 @@ main_grid.append([None] * 9)
 main_tops.append(None)
 main_slots.append([])
 x_next += 12.0
-_, x_next, _ = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, main_grid, main_tops, main_slots,
-                          1.0, 2.0, 2.0, 2.5)
+x_next = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, main_grid, main_tops, main_slots,
+                    1.0, 2.0, 2.0, 2.5)
 
 # Ci1: ten units a side, the same rows p n n p.
 ci_grid = [[None] * 7]
@@ -545,8 +521,8 @@ ci_grid.append([None] * 7)
 ci_tops.append(None)
 ci_slots.append([])
 x_next += 8.0
-_, x_next, _ = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, ci_grid, ci_tops, ci_slots,
-                          1.0, 2.0, 2.0, 2.5)
+x_next = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, ci_grid, ci_tops, ci_slots,
+                    1.0, 2.0, 2.0, 2.5)
 
 # CMFB capacitors beside the amplifier
 x_next += 4.0
@@ -557,7 +533,7 @@ draw_tracks()
 
 # PORT LABELS
 for net in PORTS:
-    xs = [x for x, kind in connections.get(net, [])]
+    xs = connections.get(net, [])
     if not xs:
         print(f"port {net} has no connection", file=sys.stderr)
         continue
