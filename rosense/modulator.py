@@ -31,8 +31,8 @@ TOLERANCE = {"bias": 2e-3, "cm1": 10e-3, "cm2": 10e-3}
 
 
 def full_scale(vref: float) -> float:
-    """DAC full scale 2 vref Cr1 / Cs with the drawn 2.4 pF and 6.0 pF."""
-    return 2 * vref * 2.406e-12 / 5.9999e-12
+    """DAC full scale 2 vref Cr1 / Cs, with Cr1 four and Cs ten of the same cmim unit."""
+    return 2 * vref * 4 / 10
 
 
 def pin_source(name: str, levels: list[tuple[float, int]]) -> list[str]:
