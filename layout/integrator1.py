@@ -205,12 +205,12 @@ groups = [
     (sum((fingers(name) for name in group(trim, "sg13_lv_pmos")), []), "vdd"),
     ([name for name in devices if name.startswith("x") and "." not in name and devices[name]["model"] == "sg13_lv_nmos"], None),
     ([name for name in devices if "." not in name and devices[name]["model"] == "sg13_lv_pmos"], "vdd"),
-    (sum((fingers(name) for name in group(cmfb, "sg13_lv_nmos")), []), None),
-    (sum((fingers(name) for name in group(cmfb, "sg13_lv_pmos")), []), "vdd"),
     (interleave(*sinks, 7) + sum((fingers(name) for name in group(core, "sg13_lv_nmos", sinks)), []), None),
     (interleave(*sources, 2) + sum((fingers(name) for name in ota_vdd_pmos), []), "vdd"),
     (interleave(*input_pair, 8), core + "tail"),
     (fingers(core + "xreplica_input"), core + "replica_tail"),
+    (sum((fingers(name) for name in group(cmfb, "sg13_lv_nmos")), []), None),
+    (sum((fingers(name) for name in group(cmfb, "sg13_lv_pmos")), []), "vdd"),
 ]
 
 # Tracks are given in order of first use, one per net.
