@@ -239,7 +239,7 @@ bank_tracks = ["vss"]
 for bit in range(5, -1, -1):
     bank_tracks += [f"xtrim.bank{bit}p", f"trim{bit}", f"xtrim.bank{bit}n", f"xtrim.bit{bit}_b"]
 # Static nets separate the four, which would otherwise couple side to side.
-summing = ["vdd", "topp", "test", "sumn", "vcmo", "sump", "trim6", "topn", "vcmi"]
+summing = ["trim6", "topp", "test", "sumn", "vcmo", "sump", "vcmi", "topn", "ib1"]
 nets_in_order = bank_tracks + [net for net in nets_in_order if net not in bank_tracks + summing] + summing
 TRACK = {net: CHANNEL_BOTTOM + TRACK_PITCH * index for index, net in enumerate(nets_in_order)}
 CHANNEL_TOP = CHANNEL_BOTTOM + TRACK_PITCH * len(nets_in_order)

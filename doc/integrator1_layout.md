@@ -48,7 +48,7 @@ Each finger has its gate contact to the left of its diffusion, over field, and t
 | check | command | result |
 |---|---|---|
 | kit DRC, main rules, one thread, no density | `make layout` | no violation |
-| signoff drc, lvs, pex | `signoff run signoff/integrator1.toml --only drc,lvs,pex` | drc no violation; lvs 284 devices and 27 ports match; pex 4,951 fF of wiring |
+| signoff drc, lvs, pex | `signoff run signoff/integrator1.toml --only drc,lvs,pex` | drc no violation; lvs 284 devices and 27 ports match; pex 4,860 fF of wiring |
 | extraction alone | `signoff extract signoff/integrator1.toml integrator1` | writes build/extracted/integrator1.spice |
 
 `make layout` runs the script, the kit's DRC deck (run_drc.py with --mp=1 and --no_density, since density is left to the macro's top level as in signoff's drc check), `signoff extract` and the picture. It takes about 30 s. Antenna rules were not run.
@@ -57,21 +57,21 @@ The extracted capacitance of the main nets, to every other net and to vss alone,
 
 | net | total | to vss |
 |---|---|---|
-| topp, topn | 269.5, 232.7 | 108.0, 96.6 |
-| sump, sumn | 226.8, 239.8 | 52.4, 55.5 |
-| bottomp, bottomn | 160.1, 158.5 | 75.5, 66.5 |
-| dacp, dacn | 128.7, 125.1 | 50.9, 49.5 |
+| topp, topn | 257.7, 233.3 | 114.1, 96.5 |
+| sump, sumn | 227.7, 240.3 | 50.8, 57.3 |
+| bottomp, bottomn | 160.3, 158.7 | 75.5, 66.5 |
+| dacp, dacn | 129.0, 125.4 | 50.9, 49.6 |
 | togglep, togglen (trim DAC) | 77.7, 72.0 | 8.8, 12.2 |
-| outp, outn | 247.6, 246.5 | 87.9, 78.7 |
+| outp, outn | 248.3, 247.0 | 88.0, 78.8 |
 
-Of these, 24 to 28 fF between each capacitor's own plates (sumn to outp, topp to bottomp) is fringe beyond the MIM and scales with the capacitor. The top plates differ by 37 fF between the sides, because the plus side's top-plate track is longer.
+Of these, 24 to 28 fF between each capacitor's own plates (sumn to outp, topp to bottomp) is fringe beyond the MIM and scales with the capacitor. The plus side's top plate carries 24 fF more than the minus side's, 18 fF of it to vss. Its channel track is about 100 µm longer, which accounts for part of that. The summing nodes couple by 61 to 65 fF to the input pair's tail and by 13 to 23 fF to the fold nodes, through the input pair's own wiring.
 
 The coupling of each trim bank to its own side's top plate, from the extracted netlist in fF, is close to 0.30 fF a unit plus a fixed part of 0.15 to 0.30 fF a bank. Against the other side's top plate it is below 0.1 fF.
 
 | bank | 0 | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|
 | units | 1 | 2 | 4 | 8 | 16 | 32 |
-| plus side | 0.55 | 0.74 | 1.39 | 2.60 | 5.08 | 9.86 |
+| plus side | 0.54 | 0.73 | 1.38 | 2.59 | 5.07 | 9.85 |
 | minus side | 0.51 | 0.70 | 1.35 | 2.56 | 5.04 | 9.82 |
 
 The fixed parts add 1.1 fF at code 31 against 0.3 fF at code 32, or 0.83 fF more at code 31 than the line through codes 0 and +32. Referred to the input (2 vref ΔC/Cs) that is an INL of about 28 µV at code 31 against the line through codes 0 and +32, inside the 30 µV budget. The first routing, with the top-plate bus beside the bank buses and every bank line across the whole half, gave fixed parts of 1 to 7 fF.
