@@ -75,6 +75,7 @@ make test && make typ
 | `make trim SEED=4` | the production trim procedure on mismatch samples 1 to 4 side by side (signoff sim takes no single sample), printing sample 4's figures |
 | `make blocks` | the block benches at tt, slow and fast |
 | `make ota1-offset` | ota1's offset and its change from 27 to 0 and 100 C over 30 mismatch samples |
+| `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts and matches it with `signoff extract`, and redraws doc/integrator1_layout.png |
 | `make signoff` | `signoff run` on every configuration, stopping at the first that fails |
 
 CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
