@@ -78,7 +78,7 @@ make test && make typ
 | `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts and matches it with `signoff extract`, and redraws doc/integrator1_layout.png |
 | `make signoff` | `signoff run` on every configuration, stopping at the first that fails |
 
-CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
+CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test` and `make layout`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
 ## Layout of the repository
 
