@@ -408,13 +408,14 @@ def trim_half(side):
 
 plus, minus = trim_half("p"), trim_half("n")
 trim_grid = [plus[r] + minus[r][::-1] for r in range(9)]
-trim_slots = [[f"xtrim.bank{k}p" for k in range(6)] + [f"xtrim.bank{k}n" for k in range(6)]] * 9
 TRIM_LEFT = 24.0
 
 
 def trim_array(left, bottom):
-    # The two halves are drawn as one array whose lines stop at the middle: the
-    # plus banks leave on the left, the minus banks on the right.
+    # The gap below each row holds thirteen Metal4 lines, vss and the six banks in
+    # turn. Every unit has the same stub across all of them and only its Via4 moves
+    # with the bank, so each unit brings the same coupling. The plus banks leave on
+    # the left, the minus banks on the right.
     size, pitch = 1.8, 4.0
     row_pitch = size + 1.2 + 9.6
     line_width, line_pitch = 0.3, 0.6
