@@ -76,6 +76,20 @@ The coupling of each trim bank to its own side's top plate, from the extracted n
 
 The fixed parts add 1.1 fF at code 31 against 0.3 fF at code 32, or 0.83 fF more at code 31 than the line through codes 0 and +32. Referred to the input (2 vref ΔC/Cs) that is an INL of about 28 µV at code 31 against the line through codes 0 and +32, inside the 30 µV budget. The first routing, with the top-plate bus beside the bank buses and every bank line across the whole half, gave fixed parts of 1 to 7 fF.
 
+## Trim DAC bench
+
+The trim_dac bench ran at tt with no mismatch from signoff/integrator1.toml, once on the schematic with the unit capacitors and without wire loads, and once on the extracted netlist of commit a703cf7, whose trim routing is the present one.
+
+| figure | schematic, tt | extracted, tt |
+|---|---|---|
+| step_uv | 172.3 | not measured |
+| min_step_uv | 171.4 | not measured |
+| range_mv | 10.805 | not measured |
+| inl_uv | 0.8 | not measured |
+| pair_spread_uv | 0.2 | not measured |
+
+The commands were `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1 --schematic --out build/trim_dac_schematic_tt` and the same without --schematic. The extracted run stopped at 193.5 µs with 'timestep too small' on vdd#branch, 51 minutes into its 60-minute limit. That is clock 589 of 728, 243.7 ns into the clock, where the bench's steering flags change three quarters into a clock with 1 ns edges, outside the bench's step windows. The schematic run passed the same point and finished. We have not found the cause, and the extracted figures, trim_step among them, are still open.
+
 ## Schematic change
 
 Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are now ten, four and ten units a side, which keeps Cs = Ci1 = 6.0 pF and makes Cr1/Cs exactly 0.40. `signoff sim signoff/rosense.toml ota1_ac --corner tt --samples 0 -j 1` on the changed schematic gave the figures of the OTA notes at tt unchanged (gain_db 57.2, pm_phase1_deg 84.6, pm_phase2_deg 93.0, cm_pm_phase1_deg 101.6, cm_pm_phase2_deg 91.3, idd_ua 126.1). benches/ota1_ac.sp still lumps the capacitors into single cmim, which differ from the arrays by 0.05 %, so it was not changed.
@@ -83,6 +97,6 @@ Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are 
 ## Not done
 
 - signoff/rosense.toml has no layout key for integrator1 yet, so every bench there still runs the schematic, which has now lost its wire loads.
-- The trim_dac, ota1_ac and dc benches have not been run on the extracted netlist at every corner. The configuration signoff/integrator1.toml holds the trim_dac bench for the trim_step row.
+- No bench has run to its end on the extracted netlist. The configuration signoff/integrator1.toml holds the trim_dac bench for the trim_step row, whose run at tt on the extracted netlist stopped (section Trim DAC bench). ota1_ac and dc were not run on it.
 - The planted layout fault (one MSB trim unit wired to bit 4's node, design review, finding 7) is not written.
 - No LEF, no density fill and no antenna check.
