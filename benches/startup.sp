@@ -51,6 +51,7 @@ let ib2_ua = 1e6 * ib2_final
 let idd_ua = -1e6 * idd_final
 let vcmi_v = vcmi_final
 let vcmo_v = vcmo_final
-print settle_us ib1_ua ib2_ua idd_ua vcmi_v vcmo_v
+let ramp_us = 1e6 * ramp
+print ramp_us settle_us ib1_ua ib2_ua idd_ua vcmi_v vcmo_v
 .endc
 .end
