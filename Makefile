@@ -1,7 +1,7 @@
 SIM = signoff sim signoff/rosense.toml $(if $(JOBS),-j $(JOBS))
 SEED ?= 4
 
-.PHONY: typ corners trim test blocks ota1-offset signoff clean
+.PHONY: typ corners trim test blocks ota1-offset crossings signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -26,6 +26,18 @@ blocks:
 
 ota1-offset:
 	$(SIM) ota1_offset --corner tt --samples 30 --out build/ota1_offset
+
+# The crossing corners stay out of signoff/, which CI runs whole, so this target
+# takes them from a configuration of their own. Failures are printed and kept.
+CROSSINGS = ss_cold_typical_passives,ff_hot_low_supply,ss_fast_passives,ff_slow_passives
+
+crossings:
+	mkdir -p build
+	status=0; \
+	signoff sim crossings/rosense_crossings.toml startup clock_phases comparator ota1_ac ota2_ac cmfb ota1_offset \
+	  --corner $(CROSSINGS) --samples 0 $(if $(JOBS),-j $(JOBS)) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	exit $$status
 
 test:
 	python3 -m pytest -q tests

@@ -30,10 +30,10 @@ xwire_bn bottomn 0 cparasitic c=60f
 * second integrator's sampling gates and capacitors
 xwire_op outp 0 cparasitic c=30f
 xwire_on outn 0 cparasitic c=30f
-xgate_pn nextp p1 outp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgate_pp nextp p1_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgate_nn nextn p1 outn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgate_np nextn p1_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgate_pn nextp p1 outp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgate_pp nextp p1_b outp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xgate_nn nextn p1 outn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgate_np nextn p1_b outn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xnext_p nextp 0 cap_cmim w=18.2u l=18.2u
 xnext_n nextn 0 cap_cmim w=18.2u l=18.2u
 
