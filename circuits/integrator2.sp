@@ -3,15 +3,13 @@
 * BOTTOM-PLATE SAMPLING
 * v1 sits near vdd/2, where a lone NMOS is weak at 1.08 V, so every switch here
 * is a transmission gate. Both of its devices are near threshold at 0.55 V at
-* slow, so a 4 um NMOS and an 8 um PMOS hold it under 9.4 kohm from 0.35 to
-* 0.75 V, 5 ns with C2s.
-xsample_pn bottomp p1 inp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsample_pp bottomp p1_b inp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsample_nn bottomn p1 inn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsample_np bottomn p1_b inn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* The short passes the common mode of v1, the worst point, so it is as wide.
-xshort_n bottomp p2 bottomn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xshort_p bottomp p2_b bottomn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* slow, where 1 and 2 um gates reached 51 kohm, a 26 ns time constant with C2s.
+xsample_pn bottomp p1 inp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 9.3 kohm at most with its PMOS at slow, 4.7 ns
+xsample_pp bottomp p1_b inp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS for the lower hole mobility
+xsample_nn bottomn p1 inn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 9.3 kohm at most with its PMOS at slow, 4.7 ns
+xsample_np bottomn p1_b inn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS for the lower hole mobility
+xshort_n bottomp p2 bottomn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ passes the common mode of v1, the worst level
+xshort_p bottomp p2_b bottomn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS
 * 18.2 um square cmim, 0.50 pF, a2 = C2s / Ci2 = 1/2
 xcs_p topp bottomp cap_cmim w=18.2u l=18.2u
 xcs_n topn bottomn cap_cmim w=18.2u l=18.2u
