@@ -32,6 +32,7 @@ ota1-offset:
 CROSSINGS = ss_cold_typical_passives,ff_hot_low_supply,ss_fast_passives,ff_slow_passives
 
 crossings:
+	rm -rf build/crossings
 	mkdir -p build
 	status=0; \
 	signoff sim crossings/rosense_crossings.toml startup clock_phases comparator ota1_ac ota2_ac cmfb ota1_offset \
