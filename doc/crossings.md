@@ -17,7 +17,7 @@ The first is CI's slow corner with typical passives. The second is the fast tran
 
 `signoff run` is run on every configuration in signoff/, and a row with no corners key runs at every corner of its configuration, so the crossing corners must not be added there. They are in crossings/rosense_crossings.toml, a configuration that includes signoff/rosense.toml and adds the four corners, so it has every cell, bench and row of CI's configuration and changes none. Only `make crossings` uses it. It runs startup, clock_phases, comparator, ota1_ac, ota2_ac, cmfb and ota1_offset once at each crossing corner, with no mismatch, and keeps the log in build/crossings.log. The whole-modulator benches (dc, trim, trim_dac and power) are not part of it, since each of their runs takes many minutes.
 
-A full run of the target takes about 40 CPU minutes, most of it in the four cmfb runs.
+A full run of the target takes about 35 CPU minutes, most of it in the four cmfb runs, or 18 minutes with `JOBS=2`.
 
 ## Results
 
@@ -100,12 +100,17 @@ ota1_offset was run without mismatch, so its offsets are those of a matched ampl
 
 ## Start-up ramps at the crossings
 
-The startup bench also ran with 10 ns and 200 us supply ramps at each crossing corner, with `signoff sim crossings/rosense_crossings.toml startup --corner ss_cold_typical_passives,ff_hot_low_supply,ss_fast_passives,ff_slow_passives --samples 0 -j 1 --at tramp=10n,200u`.
+Since the row bias_startup_ramps runs the startup bench with 10 ns and 200 us supply ramps, the crossings run them as well.
 
 | settle_us | ss_cold_typical_passives | ff_hot_low_supply | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | 10 ns ramp | 0.37 | 0.49 | 0.37 | 0.43 |
+| 5 us ramp | 0.18 | 0.04 | 0.18 | 0 |
 | 200 us ramp | 6.62 | 0.68 | 6.48 | 0 |
+
+## Run of the make target
+
+`make crossings JOBS=2` ran every bench above at the four corners, 36 runs, in 17.5 minutes of wall time and 35 CPU minutes, and exited with 0. Every figure it printed equals the one from the separate runs above, and every row was met.
 
 ## What was not run
 
