@@ -39,4 +39,12 @@ The lowest phase margin, 76.4 degrees at fast, is still well above the specifica
 
 **Clock load.** The wider gates add 12 um of PMOS gate to p1_b, 6 um to p2_b, and 6 um and 3 um of NMOS gate to p1 and p2. The clock_phases bench loads its outputs with fixed capacitors (200 fF on p1 and p2, 100 fF on p1_b and p2_b), and those were not changed here. A scratch transient at slow that switches a device's gate across the supply with its source and drain at mid-supply measures about 1.3 fF of gate charge per um of NMOS and 1.0 fF per um of PMOS. Counting the gates tied straight to these nets in integrator1, integrator2 and the two CMFBs, but not the trim DAC's switches, which its phase selectors drive through p1 and p2, p1_b now carries 25 um of PMOS gate (about 26 fF, 66 fF with its 40 fF of estimated wire) and p1 carries 20.5 um of NMOS gate (about 26 fF, 86 fF with its wire), both still under the bench's capacitors. The whole-modulator runs simulate the real load.
 
-**Whole modulator.** `signoff sim signoff/rosense.toml dc --corner slow --samples 0 -j 1 --at vin=0.045` on the schematic with the wide gates decoded 44.802 mV, an error of 0.198 mV against the 2.5 mV of the function row, with vref_pattern_pct at 0.257 % and 2.98 CPU s a clock. The narrow gates were not run at this point on the same circuit, and the other dc points and corners were not run. `signoff sim signoff/rosense.toml power --corner tt --samples 0 -j 1` read 208.38 uW, against 208.24 uW from the same bench on a scratch copy with the narrow gates.
+**Whole modulator.** Three dc points were run with the wide gates, with `signoff sim signoff/rosense.toml dc --corner C --samples 0 -j 1 --at vin=V` on the schematic. Each reached its window and meets the function row (at most 2.5 mV) and vref_pattern (at most 1 %). The commands exit with 1 only because model_agreement has no model yet.
+
+| corner, input | output_mv | error_mv | vref_pattern_pct | CPU s a clock |
+|---|---|---|---|---|
+| slow, +45 mV | 44.802 | 0.198 | 0.257 | 2.98 |
+| slow, −45 mV | −44.789 | 0.211 | 0.255 | 3.13 |
+| fast, +45 mV | 44.645 | 0.355 | 0.065 | 3.03 |
+
+The narrow gates were not run at these points on the same circuit, and the other dc points were not run. `signoff sim signoff/rosense.toml power --corner tt --samples 0 -j 1` read 208.38 uW, against 208.24 uW from the same bench on a scratch copy with the narrow gates.
