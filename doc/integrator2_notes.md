@@ -37,7 +37,7 @@ At slow the largest resistance falls to 9.3 kohm, a time constant of 4.7 ns with
 
 The lowest phase margin, 76.4 degrees at fast, is still well above the specification's 60 degrees.
 
-**Clock load.** The wider gates add 12 um of PMOS gate to p1_b, 6 um to p2_b, and 6 um and 3 um of NMOS gate to p1 and p2. The clock_phases bench loads its outputs with fixed capacitors (200 fF on p1 and p2, 100 fF on p1_b and p2_b), and those were not changed here. A scratch transient at slow that switches a device's gate across the supply with its source and drain at mid-supply measures about 1.3 fF of gate charge per um of NMOS and 1.0 fF per um of PMOS. Counting the gates tied straight to these nets in integrator1, integrator2 and the two CMFBs, but not the trim DAC's switches, which its phase selectors drive through p1 and p2, p1_b now carries 25 um of PMOS gate (about 26 fF, 66 fF with its 40 fF of estimated wire) and p1 carries 20.5 um of NMOS gate (about 26 fF, 86 fF with its wire), both still under the bench's capacitors. The whole-modulator runs simulate the real load.
+**Clock load.** The wider gates add 12 um of PMOS gate to p1_b, 6 um to p2_b, and 6 um and 3 um of NMOS gate to p1 and p2. The clock_phases bench loads its outputs with fixed capacitors (200 fF on p1 and p2, 100 fF on p1_b and p2_b), and those were not changed here. A scratch transient at slow that switches a device's gate across the supply with its source and drain at mid-supply measures an effective gate capacitance of about 1.3 fF per um of NMOS and 1.0 fF per um of PMOS. Counting the gates tied straight to these nets in integrator1, integrator2 and the two CMFBs, but not the trim DAC's switches, which its phase selectors drive through p1 and p2, p1_b now carries 25 um of PMOS gate (about 26 fF, 66 fF with its 40 fF of estimated wire) and p1 carries 20.5 um of NMOS gate (about 26 fF, 86 fF with its wire), both still under the bench's capacitors. The whole-modulator runs simulate the real load.
 
 **Whole modulator.** Three dc points were run with the wide gates, with `signoff sim signoff/rosense.toml dc --corner C --samples 0 -j 1 --at vin=V` on the schematic. Each reached its window and meets the function row (at most 2.5 mV) and vref_pattern (at most 1 %). The commands exit with 1 only because model_agreement has no model yet.
 
