@@ -183,12 +183,12 @@ xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * SECOND INTEGRATOR SAMPLING NETWORK
 * The next stage's input, as drawn in integrator2, with its summing nodes held
 * at vcmi where the second OTA would hold them.
-xload_pn load_bottomp p1 v1p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload_pp load_bottomp p1_b v1p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_nn load_bottomn p1 v1n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload_np load_bottomn p1_b v1n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_short_n load_bottomp p2 load_bottomn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload_short_p load_bottomp p2_b load_bottomn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_pn load_bottomp p1 v1p 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_pp load_bottomp p1_b v1p vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xload_nn load_bottomn p1 v1n 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_np load_bottomn p1_b v1n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xload_short_n load_bottomp p2 load_bottomn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_short_p load_bottomp p2_b load_bottomn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xload_cs_p load_topp load_bottomp cap_cmim w=18.2u l=18.2u
 xload_cs_n load_topn load_bottomn cap_cmim w=18.2u l=18.2u
 xload_cm_p load_topp p1e vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
