@@ -39,11 +39,26 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - Rounding of the trim code with a step measured from two noisy outputs. At 5.94 mV of offset, errors of ±30 µV round the code the wrong way and the residual reads 212 µV.
      - After verifying, the procedure tries the neighbouring code once when the residual exceeds 0.6 of the step, and keeps the better code.
      - tests/test_trim.py (known offset and step, rounding both ways, clipping at ±63, the neighbour in both orders), offset_trimmed
+   * - 6
+     - medium
+     - Trim-DAC INL from layout. A bottom-plate route that couples a fixed amount per bit to the summing node gives code 31 five times the parasitic of the MSB line, which can verify a sample at 217 µV.
+     - In layout/integrator1.py every trim unit carries the same Metal5 stub across a gap in which Metal4 lines alternate between vss and the six banks, and only the via on the stub moves with the bank. The trim_dac bench prints inl_uv against the line through codes 0 and +32.
+     - signoff/integrator1.toml, trim_step on the extracted core at tt, slow and fast, whose run also prints inl_uv (doc/integrator1_layout.md)
+   * - 7
+     - medium
+     - A planted layout fault that removes one MSB unit sits on the trim_monotonic limit and passes about half the time.
+     - Plant one MSB unit wired to bit 4's node instead, so the step from 31 to 32 is one unit negative on every sample.
+     - not built yet: the patch to layout/integrator1.py and its two [[fault]] entries stand in signoff/pending (fault_trim_unit_wiring)
    * - 9
      - low
      - A reference load that depends on the bitstream. A DAC bottom plate that ends phase 2 at vref draws nothing in the next cycle, so the reference current changes with the input.
      - Every 1-bit DAC bottom plate returns to vss in the gap after phase 2, so each side draws one Cr1·vref per clock.
      - dc.vref_ua at every dc input. With the return alone it was not equal (1.090 µA at 0 mV and 1.46 µA at ±45 mV at tt), since the top plates floated in the gap. Finding 16's top-plate hold made it equal at every input, and vref_load stays in signoff/pending only for its level.
+   * - 10
+     - low
+     - offset_trimmed loses its schematic figure once integrator1's layout key applies in the models configuration.
+     - Keep a recorded `signoff sim --schematic` run of trim once the layout key is in signoff/rosense.toml.
+     - not done: signoff/rosense.toml still simulates integrator1's schematic, and no trim run finishes yet (signoff/pending, integrator1_layout and offset_trimmed)
    * - 13
      - medium
      - error_mv as a signed difference with only an upper limit. With bs stuck at 0 every error is negative and both function rows pass with a dead modulator.
@@ -53,7 +68,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - medium
      - Measuring the trim DAC bit by bit misses the step at the sign change, where a fixed coupling from the toggled node adds +δ for positive codes and −δ for negative ones.
      - The trim_dac bench measures every complete code from −63 to +63 in the order 0, +1, −1, +2, −2 and so on, so the steps from −1 to 0 and from 0 to +1 enter step_uv and min_step_uv, and prints inl_uv against the line through codes 0 and +32. It runs integrator1 alone on ideal phases, 729 clocks in about 7 CPU minutes.
-     - trim_step and trim_monotonic on the schematic, tests/test_trim_dac.py; on the extracted core once integrator1 is drawn
+     - trim_step and trim_monotonic on the schematic in signoff/rosense.toml, trim_step on the extracted core in signoff/integrator1.toml, tests/test_trim_dac.py
    * - 15
      - high
      - The clock generator's starved delays set off internal edges in the middle of a phase (free1 58 ns after the falling clock edge at slow), which the step control can't see, so runs with a step longer than 0.5 ns stopped on 'timestep too small', and the 0.5 ns step cost 3.0 to 3.2 CPU s a clock.
