@@ -10,26 +10,26 @@ xcmfb vdd vss outp outn vcmo reference feedback p1 p1_b p2 p2_b ota1_cmfb
 * BIAS
 xdiode ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 um fingers, matched by every PMOS mirror
 xsink_bias nbias ib vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsink_diode nbias nbias vss vss sg13_lv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one sink finger, so the sinks carry seven times its 5 uA
+xsink_diode nbias nbias vss vss sg13_lv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one sink finger, so the sinks carry ten times its 5 uA
 xncasc_bias ncasc ib vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xncasc_diode ncasc ncasc vss vss sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode puts the fold nodes near 0.3 V
 xpcasc_bias pcasc nbias vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpcasc_diode pcasc pcasc vdd vdd sg13_lv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode leaves the sources about 0.25 V
 
 * INPUT PAIR
-xtail tail ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 50 uA
-xinput_p foldn inp tail tail sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u $ gm about 450 uS at 25 uA
-xinput_n foldp inn tail tail sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+xtail tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 80 uA, for the gm that the pair's gate capacitance costs in settling
+xinput_p foldn inp tail tail sg13_lv_pmos w=1152u l=1u ng=96 as=222.48p ad=218.88p ps=1213.08u pd=1188.48u $ 1152 um2 for the 1/f budget, short to stay in weak inversion
+xinput_n foldp inn tail tail sg13_lv_pmos w=1152u l=1u ng=96 as=222.48p ad=218.88p ps=1213.08u pd=1188.48u
 
 * FOLDED CASCODE
-xsink_p foldp nbias vss vss sg13_lv_nmos w=42u l=4u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u $ 35 uA, long because their gds sets the gain
-xsink_n foldn nbias vss vss sg13_lv_nmos w=42u l=4u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u
+xsink_p foldp nbias vss vss sg13_lv_nmos w=120u l=8u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u $ 50 uA, long for gain and to cut their 1/f at the input
+xsink_n foldn nbias vss vss sg13_lv_nmos w=120u l=8u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
 xncasc_p outp ncasc foldp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate keeps the fold pole high for the phase-1 margin
 xncasc_n outn ncasc foldn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpcasc_p outp pcasc sourcep vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xpcasc_n outn pcasc sourcen vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xsource_p sourcep control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA as in the replica that sets the CMFB reference
-xsource_n sourcen control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsource_p sourcep control vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 10 uA, long to cut their 1/f at the input
+xsource_n sourcen control vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * CMFB REFERENCE
 * A replica of one output half, whose source gate settles where that half
@@ -38,13 +38,13 @@ xsource_n sourcen control vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p 
 * narrower or longer fingers miss the half's current by tens of percent.
 * The source is diode-connected without its PMOS cascode, which keeps the
 * modulator within 250 MOS and moves the balance by less than 3.5 mV.
-xreplica_source reference reference vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xreplica_source reference reference vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 xreplica_ncasc reference ncasc replica_fold vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=42u l=4u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u $ 35 uA
-xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ half the tail, 25 uA
+xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=120u l=8u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u $ 50 uA
+xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ half the tail, 40 uA
 * The input device is diode-connected, so that the replica tail sits about
 * as far below vdd as the real tail.
-xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+xreplica_input replica_fold replica_fold replica_tail replica_tail sg13_lv_pmos w=1152u l=1u ng=96 as=222.48p ad=218.88p ps=1213.08u pd=1188.48u
 .ends ota1_core
 
 .subckt ota1_cmfb vdd vss outp outn vcmo reference control p1 p1_b p2 p2_b
