@@ -26,6 +26,7 @@ blocks:
 
 ota1-offset:
 	$(SIM) ota1_offset --corner tt --samples 30 --out build/ota1_offset
+	python3 -m rosense.offset build/ota1_offset/spec/ota1_offset 30
 
 test:
 	python3 -m pytest -q tests

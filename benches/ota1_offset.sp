@@ -23,9 +23,25 @@ xwire_on outn 0 cparasitic c=30f
 * driven to the level at which the switched capacitors move no charge.
 ecmfb xota.feedback 0 vol='v(xota.reference) + (v(outp) + v(outn)) / 2 - v(vcmo)'
 
+* SAMPLED CAPACITANCE
+* An offset at ota1's input moves the charge of every capacitor that its top
+* plates switch between vcmi and the summing node, so it reaches the modulator
+* input times that capacitance over Cs. The top-plate capacitors of the first
+* integrator are copied here and driven from an AC source; their current over
+* that of Cs alone is the factor.
+vsampled sampled 0 dc 0.24 ac 1
+xsampled_s sampled 0 cap_cmim w=63.2u l=63.2u
+xsampled_r sampled 0 cap_cmim w=40u l=40u
+xsampled_trim sampled 0 cap_cmim w=14.8u l=14.8u
+xsampled_wire sampled 0 cparasitic c=80f
+xsampled_sum sampled 0 vcmi 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsampled_cm sampled 0 vcmi 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vsampling sampling 0 dc 0.24 ac 1
+xsampling_s sampling 0 cap_cmim w=63.2u l=63.2u
+
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(ib1) v(vcmo) v(vcmi) i(vdd)
+save v(inp) v(inn) v(outp) v(outn) v(ib1) v(vcmo) v(vcmi) i(vdd) i(vsampled) i(vsampling)
 dc temp 0 100 1
 
 let offset = 1e6 * (v(inp) - v(inn))
@@ -43,5 +59,10 @@ let output_cm_mv = 1e3 * vecmax(abs(output_cm))
 meas dc idd_27c find i(vdd) at=27
 let idd_27c_ua = -1e6 * idd_27c
 print offset_0c_uv offset_27c_uv offset_100c_uv offset_change_uv change_0c_uv change_100c_uv output_cm_mv idd_27c_ua
+
+* REFERRAL FACTOR
+ac lin 1 1k 1k
+let referral_factor = abs(i(vsampled) / i(vsampling))
+print referral_factor
 .endc
 .end
