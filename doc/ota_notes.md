@@ -11,30 +11,82 @@ The core and the CMFB are separate subcircuits inside each cell file. The AC ben
 | | ota1 | ota2 |
 |---|---|---|
 | bias current at ib | 10 uA | 5 uA |
-| tail | 50 uA | 10 uA |
+| tail | 80 uA | 10 uA |
 | PMOS sources | 10 uA | 2.5 uA |
-| NMOS sinks | 35 uA | 7.5 uA |
-| input pair W/L | 96/1 um | 16/1 um |
-| replica of one output half | 35 uA | 7.5 uA |
+| NMOS sinks | 50 uA | 7.5 uA |
+| input pair W/L | 1152/1 um (96 fingers) | 16/1 um |
+| NMOS sink, PMOS source W/L | 120/8 um, 48/6 um | 42/4 um, 4/1 um |
+| replica of one output half | 50 uA | 7.5 uA |
 | sense, switched capacitors | 180 fF, 50 fF | 90 fF, 45 fF |
 | CMFB transmission gates (NMOS, PMOS) | 1 um, 2 um | 0.5 um, 1 um |
 | MOS | 35 | 36 |
 
 ## Results
 
-The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C` on the schematic.
+The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C --samples 0 -j 1` on the schematic, with ota1 as sized for its flicker noise (see the design failure 'Flicker noise of ota1') and ota2 as landed.
 
 | figure | ota1 tt | ota1 slow | ota1 fast | ota2 tt | ota2 slow | ota2 fast |
 |---|---|---|---|---|---|---|
-| gain_db | 57.2 | 57.1 | 55.9 | 50.2 | 50.3 | 49.4 |
-| pm_phase1_deg | 84.6 | 73.0 | 78.6 | 77.5 | 79.7 | 76.1 |
-| pm_phase2_deg | 93.0 | 96.0 | 91.6 | 89.8 | 92.1 | 88.8 |
-| cm_pm_phase1_deg | 101.6 | 100.4 | 93.3 | 84.8 | 86.3 | 84.7 |
-| cm_pm_phase2_deg | 91.3 | 92.3 | 90.9 | 90.8 | 91.8 | 90.4 |
-| crossover_phase2_mhz | 6.46 | 6.25 | 6.11 | 9.15 | 8.90 | 8.72 |
-| idd_ua | 126.1 | 121.5 | 132.2 | 31.7 | 30.5 | 33.3 |
+| gain_db | 63.96 | 63.86 | 59.88 | 50.2 | 50.3 | 49.4 |
+| pm_phase1_deg | 71.7 | 70.1 | 71.8 | 77.5 | 79.7 | 76.1 |
+| pm_phase2_deg | 80.5 | 83.4 | 80.0 | 89.8 | 92.1 | 88.8 |
+| cm_pm_phase1_deg | 102.0 | 114.2 | 98.3 | 84.8 | 86.3 | 84.7 |
+| cm_pm_phase2_deg | 103.9 | 108.6 | 101.4 | 90.8 | 91.8 | 90.4 |
+| crossover_phase1_mhz | 16.5 | 19.5 | 13.6 | | | |
+| crossover_phase2_mhz | 9.05 | 9.30 | 7.67 | 9.15 | 8.90 | 8.72 |
+| idd_ua | 171.8 | 166.5 | 179.0 | 31.7 | 30.5 | 33.3 |
+| ota1_swing gain_swing_db | 63.72 | 63.43 | 59.26 | | | |
 
-A DC sweep of the phase-2 copy of ota1_ac at slow, run by hand and not part of the bench, gave at least 56.6 dB over ±120 mV per side of output swing.
+The ota1_swing bench sweeps ota1's input difference open loop, with its CMFB control held at the level where the switched capacitors move no charge, and prints the smallest small-signal gain over ±120 mV per side (±240 mV differential) of output as gain_swing_db. The sweep must reach 240 mV in both signs, or the bench prints no figure. The ota1_gain_swing row asks for 56 dB at slow. On the landed ota1 the bench read 56.49 dB at slow, against the 56.6 dB of an earlier hand-run sweep, and the resized ota1 reads 63.43 dB. The cmfb bench at slow read 2.35 mV with the resized ota1 (ota1's own cases −1.17 and −0.10 mV, ota2's −2.35 and −1.61 mV), against the 10 mV of the cmfb_error row.
+
+## Noise
+
+The ota1_noise bench runs .noise on ota1 in the phase-2 network of ota1_ac, with a series voltage source at one input as the noise input, so the input-referred spectrum is ota1's own differential input noise together with the network's switches. The spectrum from 1 Hz to 100 MHz goes to ota1_noise.txt, and `python3 -m rosense.noise` fits a white part, a 1/f part and a 1/f² part to it from 200 Hz to 5 MHz, with every point weighted alike in relative error. A fit that misses any point by more than 3 %, or a white or 1/f part that is not positive, prints no figure.
+
+The 1/f² part is current noise into the summing node, mostly the shot noise of the input pair's and the summing switches' gate leakage. The continuous-time analysis integrates it on a summing node that never resets, so it rises toward low frequency, while in the sampled integrator it enters as a charge each clock and is negligible, about 0.2 nV/√Hz at the input. Below about 100 Hz the gate leakage's conductance also loads the summing node in .noise, which flattens the spectrum at fast, so the fit starts at 200 Hz. The 1/f part is integrated over the band from 11.7 Hz to 24 kHz.
+
+An offset or slow noise voltage at ota1's input moves the charge of every capacitor whose top plate switches between vcmi and the summing node, so it reaches the modulator input multiplied by that capacitance over Cs. The bench drives copies of those capacitors (Cs, Cr1, the trim units, the top-plate wire and the two switch junctions) and of Cs alone from AC sources and prints the ratio of their currents, referral_factor, which is 1.4707 at tt, 1.4706 at slow and 1.4709 at fast. The gate capacitance stays on the summing node and does not enter the factor. The bench prints white_nv, corner_hz and flicker_uv referred to the modulator input, and flicker_input_uv and white_input_nv at ota1's input. The ota1_flicker row holds flicker_uv to 8 uV at every corner. The white density is scaled by the same factor for comparison only, since the thermal part is sampled over (π/2)·β·GBW and folds, as the design review's finding 11 describes.
+
+| figure, `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` | landed tt | landed slow | landed fast | resized tt | resized slow | resized fast |
+|---|---|---|---|---|---|---|
+| white_nv (modulator input) | 20.48 | 18.98 | 24.92 | 14.36 | 12.93 | 18.62 |
+| corner_hz | 138,900 | 147,000 | 125,900 | 23,270 | 25,640 | 19,160 |
+| flicker_uv (modulator input) | 21.07 | 20.10 | 24.42 | 6.05 | 5.72 | 7.12 |
+| flicker_input_uv (ota1 input) | 14.33 | 13.67 | 16.60 | 4.11 | 3.89 | 4.84 |
+| fit_error_pct | 0.21 | 0.33 | 0.32 | 0.89 | 1.08 | 1.03 |
+
+The share of each device pair in the 1/f power at ota1's input, from the per-device contributions of a scratch copy of the bench's deck at 10 kHz, is given below.
+
+| devices | landed, tt | resized, tt | resized, fast |
+|---|---|---|---|
+| input pair | 46.6 % | 71.0 % | 64.2 % |
+| PMOS sources | 42.0 % | 5.4 % | 7.4 % |
+| NMOS sinks | 11.0 % | 13.0 % | 12.2 % |
+| NMOS cascodes | 0.4 % | 10.6 % | 16.2 % |
+
+Before quoting these figures we checked that the kit's rppd resistors make noise in .noise. The rppd_noise bench feeds one rppd of the bias block's beta multiplier (w = 0.5 um, l = 92 um) from a 1 uA current source and compares its noise density at 1 MHz with that of a plain resistor set to the same value. `signoff sim signoff/rosense.toml rppd_noise --corner C --samples 0 -j 1` gave the following.
+
+| corner | resistance (kohm) | rppd at 1 MHz (nV/√Hz) | plain resistor, 4kTR (nV/√Hz) | ratio of powers | rppd at 10 Hz (nV/√Hz) |
+|---|---|---|---|---|---|
+| tt | 46.86 | 27.87 | 27.87 | 1.000 | 41.8 |
+| slow | 51.31 | 27.82 | 27.82 | 1.000 | 44.1 |
+| fast | 42.79 | 29.70 | 29.70 | 1.000 | 41.1 |
+
+The rppd therefore makes its full thermal noise in .noise, and with 1 uA through it a 1/f part as well. ota1's own bench feeds the bias current from an ideal source, so the bias block's noise is not in the figures above.
+
+## Offset
+
+The ota1_offset bench closes ota1 in unity feedback around vcmi with the bias block, holds the CMFB control at its DC level, sweeps the temperature from 0 to 100 C on each of 30 mismatch samples at tt, and prints the input offset at 0, 27 and 100 C together with the same referral factor as the noise bench. `make ota1-offset` runs it and then `python3 -m rosense.offset build/ota1_offset/spec/ota1_offset 30`, which refers each sample's offset and changes to the modulator input and prints the spread and the largest change. It refuses a run directory with any sample missing or any figure garbled.
+
+| figure, `make ota1-offset` at tt | landed ota1 | resized ota1 | limit |
+|---|---|---|---|
+| σ at ota1's input, 27 C (uV) | 555 | 143 | |
+| mean at the modulator input (uV) | −128 | −10 | |
+| 3σ at the modulator input, untrimmed (mV) | 2.45 | 0.63 | 4 |
+| largest change from 27 to 100 C at the modulator input (uV) | −189 (sample 3) | −118 (sample 1) | 300 |
+| largest change from 27 to 0 C at the modulator input (uV) | 77 (sample 3) | 40 (sample 3) | |
+
+Both designs meet both limits. The bench has no switches, so the charge injection of the sampling and summing switches is not in these figures, and it ran at tt only. The resized ota1's input pair has more gm and its sinks and sources are longer, so the offset fell to about a quarter, and no change was made for the offset itself.
 
 ## Design failures
 
@@ -125,3 +177,18 @@ The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees
 | ota2 pm_phase1_deg | 72.8 | 79.7 |
 | ota2 cm_pm_phase1_deg | 85.0 | 86.3 |
 | ota2 crossover_phase2_mhz | 9.87 | 8.90 |
+
+- **Flicker noise of ota1.** The landed ota1 integrated 20.1 to 24.4 uV of 1/f noise at the modulator input from 11.7 Hz to 24 kHz, against the 8 uV line of the DR budget (design review, finding 12). Its input pair had 96 um² of gate a side, and its 8/1 um PMOS sources added almost as much 1/f power as the pair (42 % against 47 %), with the sinks adding 11 %. A larger input pair alone could therefore not meet the budget, since a noiseless pair would still leave about 15 uV from the sinks and sources. We gave the pair 96 fingers of 12/1 um (1152 um² a side), kept short so that it stays in weak inversion, raised the tail to 80 uA to buy back the bandwidth that its gate capacitance takes from the phase-2 feedback factor, and made the sinks ten 12/8 um fingers (50 uA) and the sources twelve 4/6 um fingers. The replica repeats every new finger. The flicker figure now reads 6.05, 5.72 and 7.12 uV at tt, slow and fast, the phase-2 crossover rose from 6.46 to 9.05 MHz at tt (7.67 MHz at fast, against the 5.3 MHz that settling needs), and the gain over swing at slow rose from 56.5 to 63.4 dB. The costs are 46 uA more supply current at tt (171.8 uA, over the architecture's 100 uA block budget, which the replica had already passed), phase-1 margins of 70 to 72 degrees in place of 73 to 85, a common-mode crossover near 0.5 MHz in phase 2, since the sources' gates now load the CMFB control node, and about 3,500 um² of input gate with the replica. The steps, each run with `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` and its ota1_ac twin on the schematic, were these.
+
+| step | flicker_uv tt | flicker_uv fast | crossover_phase2_mhz tt | gain_db tt |
+|---|---|---|---|---|
+| landed | 21.07 | 24.42 | 6.46 | 57.2 |
+| pair 288/2 um, tail 80 uA, sinks 120/8 um, sources 32/4 um | 8.46 | 9.52 | 7.45 | 60.1 |
+| the same with pair 144/4 um | 11.16 | | 4.37 | 56.4 |
+| the same with pair 576/1 um | 7.30 | | 10.46 | 62.7 |
+| the same with pair 864/1 um | 6.56 | 7.64 | 9.78 | 63.4 |
+| the same with pair 1152/1 um | 6.25 | 7.44 | 9.05 | 63.9 |
+| and sources 48/6 um (landed now) | 6.05 | 7.12 | 9.05 | 64.0 |
+
+At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. With the resized ota1, the NMOS cascodes carry 10 to 16 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches (dc, trim_dac, trim, power) had not been rerun with the resized ota1 when these notes were written, except where the Results section says so.
+
