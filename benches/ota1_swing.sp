@@ -26,8 +26,8 @@ ecmfb xota.feedback 0 vol='v(xota.reference) + (v(outp) + v(outn)) / 2 - v(vcmo)
 set num_threads=1
 save v(scaled) v(outp) v(outn) v(vcmo)
 
-* 1.5 mV of input difference drives the output past 240 mV per side at every
-* corner; a sweep that falls short is refused below.
+* 1.5 mV of input difference drives the differential output past 240 mV in
+* both signs at every corner. A sweep that falls short is refused below.
 dc vscaled -1.5 1.5 5m
 let output = v(outp) - v(outn)
 let input = v(scaled) / 1000
@@ -42,8 +42,8 @@ let judged_gain = gain * judged + 1e12 * (1 - judged)
 let common_mode_mv = 1e3 * common_mode
 if covered
   let gain_swing_db = db(vecmin(judged_gain))
-  let gain_center_db = db(vecmax(gain * judged))
-  print gain_swing_db gain_center_db common_mode_mv
+  let gain_peak_db = db(vecmax(gain * judged))
+  print gain_swing_db gain_peak_db common_mode_mv
 else
   echo "Failure: ota1_swing did not reach 240 mV differential in both signs"
   print covered
