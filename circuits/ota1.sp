@@ -56,11 +56,13 @@ xsense_n outn control cap_cmim w=11u l=11u
 * SWITCHED CAPACITORS
 * Charged to vcmo - reference in phase 2 and shared with the sense capacitors
 * in phase 1, so the control settles at reference + vout_cm - vcmo.
-xswitched_p topp bottom cap_cmim w=5.7u l=5.7u $ 50 fF
-xswitched_n topn bottom cap_cmim w=5.7u l=5.7u
+* The sources' long gates hold several pF on the control node, so the switched
+* capacitors are large enough to move it within a few clocks of start-up.
+xswitched_p topp bottom cap_cmim w=14u l=14u $ 300 fF
+xswitched_n topn bottom cap_cmim w=14u l=14u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
 * where the low output sits, so every switch is a transmission gate.
-xout_pn topp p1 outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 54 kohm at most with its PMOS at slow, 2.7 ns on 50 fF
+xout_pn topp p1 outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 54 kohm at most with its PMOS at slow, 16 ns on 300 fF
 xout_pp topp p1_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xout_nn topn p1 outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_np topn p1_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
