@@ -201,5 +201,5 @@ At equal gate area the short, wide pair had less 1/f noise and more gm than the 
 | resized, 300 fF (landed now) | −131 | −64 | −2 | −2 | −2 |
 | resized, 600 fF | −126 | −4 | −3 | −2 | −2 |
 
-In phase 1 the larger capacitors join the sense capacitors at the outputs, which lowered the phase-1 crossover by up to 0.8 MHz and the phase-1 common-mode margin by 8 to 19 degrees, to 89.6 degrees at least. Phase 2 is unchanged, since there the switched capacitors sit between vcmo and the reference.
+In phase 1 the larger capacitors join the sense capacitors at the outputs, which lowered the phase-1 crossover by up to 0.9 MHz and the phase-1 common-mode margin by 8 to 19 degrees, to 89.6 degrees at least. Phase 2 is unchanged, since there the switched capacitors sit between vcmo and the reference.
 
