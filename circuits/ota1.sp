@@ -58,11 +58,11 @@ xsense_n outn control cap_cmim w=11u l=11u
 * in phase 1, so the control settles at reference + vout_cm - vcmo.
 * The sources' long gates hold several pF on the control node, so the switched
 * capacitors are large enough to move it within a few clocks of start-up.
-xswitched_p topp bottom cap_cmim w=14u l=14u $ 300 fF
-xswitched_n topn bottom cap_cmim w=14u l=14u
+xswitched_p topp bottom cap_cmim w=20u l=20u $ 600 fF
+xswitched_n topn bottom cap_cmim w=20u l=20u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
 * where the low output sits, so every switch is a transmission gate.
-xout_pn topp p1 outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 54 kohm at most with its PMOS at slow, 16 ns on 300 fF
+xout_pn topp p1 outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 54 kohm at most with its PMOS at slow, 32 ns on 600 fF
 xout_pp topp p1_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xout_nn topn p1 outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_np topn p1_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
