@@ -37,7 +37,7 @@ The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C -
 | idd_ua | 171.8 | 166.5 | 179.0 | 31.7 | 30.5 | 33.3 |
 | ota1_swing gain_swing_db | 63.72 | 63.43 | 59.26 | | | |
 
-The ota1_swing bench sweeps ota1's input difference open loop, with its CMFB control held at the level where the switched capacitors move no charge, and prints the smallest small-signal gain over ±120 mV per side (±240 mV differential) of output as gain_swing_db. The sweep must reach 240 mV in both signs, or the bench prints no figure. The ota1_gain_swing row asks for 56 dB at slow. On the landed ota1 the bench read 56.49 dB at slow, against the 56.6 dB of an earlier hand-run sweep, and the resized ota1 reads 63.43 dB. The cmfb bench at slow read 2.35 mV with the resized ota1 (ota1's own cases −1.29 and −0.66 mV, ota2's −2.35 and −1.61 mV; `signoff sim signoff/rosense.toml cmfb --corner slow --samples 0 -j 1`), against the 10 mV of the cmfb_error row.
+The ota1_swing bench sweeps ota1's input difference open loop, with its CMFB control held at the level where the switched capacitors move no charge, and prints the smallest small-signal gain over ±120 mV per side (±240 mV differential) of output as gain_swing_db. The sweep must reach 240 mV in both signs, or the bench prints no figure. The ota1_gain_swing row asks for 56 dB at slow. On the landed ota1 the bench read 56.49 dB at slow, against the 56.6 dB of an earlier hand-run sweep, and the resized ota1 reads 63.43 dB. The cmfb bench at slow read 2.35 mV with the resized ota1 (ota1's own cases −1.51 and −1.02 mV, ota2's −2.35 and −1.61 mV; `signoff sim signoff/rosense.toml cmfb --corner slow --samples 0 -j 1`), against the 10 mV of the cmfb_error row.
 
 ## Noise
 
