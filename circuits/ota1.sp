@@ -28,8 +28,8 @@ xncasc_p outp ncasc foldp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u 
 xncasc_n outn ncasc foldn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpcasc_p outp pcasc sourcep vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xpcasc_n outn pcasc sourcen vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xsource_p sourcep control vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 10 uA, long to cut their 1/f at the input
-xsource_n sourcen control vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xsource_p sourcep control vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 10 uA, long to cut their 1/f at the input
+xsource_n sourcen control vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * CMFB REFERENCE
 * A replica of one output half, whose source gate settles where that half
@@ -38,7 +38,7 @@ xsource_n sourcen control vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.1
 * narrower or longer fingers miss the half's current by tens of percent.
 * The source is diode-connected without its PMOS cascode, which keeps the
 * modulator within 250 MOS and moves the balance by less than 3.5 mV.
-xreplica_source reference reference vdd vdd sg13_lv_pmos w=48u l=6u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xreplica_source reference reference vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xreplica_ncasc reference ncasc replica_fold vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xreplica_sink replica_fold nbias vss vss sg13_lv_nmos w=120u l=8u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u $ 50 uA
 xreplica_tail replica_tail ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ half the tail, 40 uA
