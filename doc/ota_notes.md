@@ -15,7 +15,7 @@ The core and the CMFB are separate subcircuits inside each cell file. The AC ben
 | PMOS sources | 10 uA | 2.5 uA |
 | NMOS sinks | 50 uA | 7.5 uA |
 | input pair W/L | 1152/1 um (96 fingers) | 16/1 um |
-| NMOS sink, PMOS source W/L | 120/8 um, 48/6 um | 42/4 um, 4/1 um |
+| NMOS sink, PMOS source W/L | 120/8 um, 32/4 um | 42/4 um, 4/1 um |
 | replica of one output half | 50 uA | 7.5 uA |
 | sense, switched capacitors | 180 fF, 600 fF | 90 fF, 45 fF |
 | CMFB transmission gates (NMOS, PMOS) | 1 um, 2 um | 0.5 um, 1 um |
@@ -27,11 +27,11 @@ The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C -
 
 | figure | ota1 tt | ota1 slow | ota1 fast | ota2 tt | ota2 slow | ota2 fast |
 |---|---|---|---|---|---|---|
-| gain_db | 63.96 | 63.86 | 59.88 | 50.2 | 50.3 | 49.4 |
+| gain_db | 63.91 | 63.79 | 59.85 | 50.2 | 50.3 | 49.4 |
 | pm_phase1_deg | 75.1 | 72.0 | 73.9 | 77.5 | 79.7 | 76.1 |
 | pm_phase2_deg | 80.5 | 83.4 | 80.0 | 89.8 | 92.1 | 88.8 |
-| cm_pm_phase1_deg | 85.1 | 84.5 | 85.0 | 84.8 | 86.3 | 84.7 |
-| cm_pm_phase2_deg | 103.9 | 108.6 | 101.4 | 90.8 | 91.8 | 90.4 |
+| cm_pm_phase1_deg | 83.8 | 89.9 | 84.3 | 84.8 | 86.3 | 84.7 |
+| cm_pm_phase2_deg | 96.0 | 98.4 | 94.8 | 90.8 | 91.8 | 90.4 |
 | crossover_phase1_mhz | 14.7 | 19.5 | 12.0 | | | |
 | crossover_phase2_mhz | 9.05 | 9.30 | 7.67 | 9.15 | 8.90 | 8.72 |
 | idd_ua | 171.8 | 166.5 | 179.0 | 31.7 | 30.5 | 33.3 |
@@ -50,10 +50,10 @@ An offset or slow noise voltage at ota1's input moves the charge of every capaci
 | figure, `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` | landed tt | landed slow | landed fast | resized tt | resized slow | resized fast |
 |---|---|---|---|---|---|---|
 | white_nv (modulator input) | 20.48 | 18.98 | 24.92 | 14.36 | 12.93 | 18.62 |
-| corner_hz | 138,900 | 147,000 | 125,900 | 23,270 | 25,640 | 19,160 |
-| flicker_uv (modulator input) | 21.07 | 20.10 | 24.42 | 6.05 | 5.72 | 7.12 |
-| flicker_input_uv (ota1 input) | 14.33 | 13.67 | 16.60 | 4.11 | 3.89 | 4.84 |
-| fit_error_pct | 0.21 | 0.33 | 0.32 | 0.89 | 1.08 | 1.03 |
+| corner_hz | 138,900 | 147,000 | 125,900 | 24,840 | 27,100 | 20,930 |
+| flicker_uv (modulator input) | 21.07 | 20.10 | 24.42 | 6.25 | 5.88 | 7.44 |
+| flicker_input_uv (ota1 input) | 14.33 | 13.67 | 16.60 | 4.25 | 4.00 | 5.06 |
+| fit_error_pct | 0.21 | 0.33 | 0.32 | 0.84 | 1.04 | 0.97 |
 
 The share of each device pair in the 1/f power at ota1's input, from the per-device contributions of a scratch copy of the bench's deck at 10 kHz, is given below.
 
@@ -178,7 +178,7 @@ The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees
 | ota2 cm_pm_phase1_deg | 85.0 | 86.3 |
 | ota2 crossover_phase2_mhz | 9.87 | 8.90 |
 
-- **Flicker noise of ota1.** The landed ota1 integrated 20.1 to 24.4 uV of 1/f noise at the modulator input from 11.7 Hz to 24 kHz, against the 8 uV line of the DR budget (design review, finding 12). Its input pair had 96 um² of gate a side, and its 8/1 um PMOS sources added almost as much 1/f power as the pair (42 % against 47 %), with the sinks adding 11 %. A larger input pair alone could therefore not meet the budget, since a noiseless pair would still leave about 15 uV from the sinks and sources. We gave the pair 96 fingers of 12/1 um (1152 um² a side), kept short so that it stays in weak inversion, raised the tail to 80 uA to buy back the bandwidth that its gate capacitance takes from the phase-2 feedback factor, and made the sinks ten 12/8 um fingers (50 uA) and the sources twelve 4/6 um fingers. The replica repeats every new finger. The flicker figure now reads 6.05, 5.72 and 7.12 uV at tt, slow and fast, the phase-2 crossover rose from 6.46 to 9.05 MHz at tt (7.67 MHz at fast, against the 5.3 MHz that settling needs), and the gain over swing at slow rose from 56.5 to 63.4 dB. The costs are 46 uA more supply current at tt (171.8 uA, over the architecture's 100 uA block budget, which the replica had already passed), phase-1 margins of 72 to 75 degrees in place of 73 to 85, a common-mode crossover near 0.5 MHz in phase 2, since the sources' gates now load the CMFB control node, a slow common-mode start-up that the next design failure describes, and about 3,500 um² of input gate with the replica. The steps, each run with `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` and its ota1_ac twin on the schematic, were these.
+- **Flicker noise of ota1.** The landed ota1 integrated 20.1 to 24.4 uV of 1/f noise at the modulator input from 11.7 Hz to 24 kHz, against the 8 uV line of the DR budget (design review, finding 12). Its input pair had 96 um² of gate a side, and its 8/1 um PMOS sources added almost as much 1/f power as the pair (42 % against 47 %), with the sinks adding 11 %. A larger input pair alone could therefore not meet the budget, since a noiseless pair would still leave about 15 uV from the sinks and sources. We gave the pair 96 fingers of 12/1 um (1152 um² a side), kept short so that it stays in weak inversion, raised the tail to 80 uA to buy back the bandwidth that its gate capacitance takes from the phase-2 feedback factor, and made the sinks ten 12/8 um fingers (50 uA) and the sources eight 4/4 um fingers. The replica repeats every new finger. The flicker figure now reads 6.25, 5.88 and 7.44 uV at tt, slow and fast, the phase-2 crossover rose from 6.46 to 9.05 MHz at tt (7.67 MHz at fast, against the 5.3 MHz that settling needs), and the gain over swing at slow rose from 56.5 to 63.4 dB. The costs are 46 uA more supply current at tt (171.8 uA, over the architecture's 100 uA block budget, which the replica had already passed), phase-1 margins of 72 to 75 degrees in place of 73 to 85, a common-mode crossover near 0.5 MHz in phase 2, since the sources' gates now load the CMFB control node, a slow common-mode start-up that the next design failure describes, and about 3,500 um² of input gate with the replica. The steps, each run with `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` and its ota1_ac twin on the schematic, were these.
 
 | step | flicker_uv tt | flicker_uv fast | crossover_phase2_mhz tt | gain_db tt |
 |---|---|---|---|---|
@@ -188,9 +188,11 @@ The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees
 | the same with pair 576/1 um | 7.30 | | 10.46 | 62.7 |
 | the same with pair 864/1 um | 6.56 | 7.64 | 9.78 | 63.4 |
 | the same with pair 1152/1 um | 6.25 | 7.44 | 9.05 | 63.9 |
-| and sources 48/6 um (landed now) | 6.05 | 7.12 | 9.05 | 64.0 |
+| and sources 48/6 um | 6.05 | 7.12 | 9.05 | 64.0 |
+| sources 24/3 um, with 600 fF CMFB capacitors | 6.52 | 7.86 | 9.05 | 63.9 |
+| sources 32/4 um, with 600 fF CMFB capacitors (landed now) | 6.25 | 7.44 | 9.05 | 63.9 |
 
-At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. With the resized ota1, the NMOS cascodes carry 10 to 16 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches (dc, trim_dac, trim, power) had not been rerun with the resized ota1 when these notes were written, except where the Results section says so.
+At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. The sources went back from 48/6 to 32/4 um to halve their gate capacitance on the CMFB control node (see the next design failure), and 24/3 um left too little margin at fast. With the resized ota1, the NMOS cascodes carry 10 to 16 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches (dc, trim_dac, trim, power) had not been rerun with the resized ota1 when these notes were written, except where the Results section says so.
 
 - **Slow common-mode start-up of the resized ota1.** The first whole-modulator runs with the resized ota1, `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=0.045 -j 1` at tt and slow, were refused by the start-up check, since integrator1's common mode still moved 0.40 V (tt) and 0.37 V (slow) over the 16 clocks before clock 32. In the tt run it reached vcmo only near clock 48. The sources' long gates put several pF on the CMFB control node, and the 50 fF switched capacitors moved it only a few percent a clock. The cmfb bench's deck, cut to ota1's two positive cases and 48 clocks and run by hand at slow, gave these common-mode errors (mV, late in phase 1, case 120 mV per side).
 
