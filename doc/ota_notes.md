@@ -35,9 +35,9 @@ The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C -
 | crossover_phase1_mhz | 14.7 | 19.5 | 12.0 | | | |
 | crossover_phase2_mhz | 9.05 | 9.30 | 7.67 | 9.15 | 8.90 | 8.72 |
 | idd_ua | 171.8 | 166.5 | 179.0 | 31.7 | 30.5 | 33.3 |
-| ota1_swing gain_swing_db | 63.72 | 63.43 | 59.26 | | | |
+| ota1_swing gain_swing_db | 63.66 | 63.37 | 59.23 | | | |
 
-The ota1_swing bench sweeps ota1's input difference open loop, with its CMFB control held at the level where the switched capacitors move no charge, and prints the smallest small-signal gain over ±120 mV per side (±240 mV differential) of output as gain_swing_db. The sweep must reach 240 mV in both signs, or the bench prints no figure. The ota1_gain_swing row asks for 56 dB at slow. On the landed ota1 the bench read 56.49 dB at slow, against the 56.6 dB of an earlier hand-run sweep, and the resized ota1 reads 63.43 dB. The cmfb bench at slow read 2.35 mV with the resized ota1 (ota1's own cases −1.51 and −1.02 mV, ota2's −2.35 and −1.61 mV; `signoff sim signoff/rosense.toml cmfb --corner slow --samples 0 -j 1`), against the 10 mV of the cmfb_error row.
+The ota1_swing bench sweeps ota1's input difference open loop, with its CMFB control held at the level where the switched capacitors move no charge, and prints the smallest small-signal gain over ±120 mV per side (±240 mV differential) of output as gain_swing_db. The sweep must reach 240 mV in both signs, or the bench prints no figure. The ota1_gain_swing row asks for 56 dB at slow. On the landed ota1 the bench read 56.49 dB at slow, against the 56.6 dB of an earlier hand-run sweep, and the resized ota1 reads 63.37 dB. The cmfb bench at slow read 2.35 mV with the resized ota1 (ota1's own cases −1.94 and −1.44 mV, ota2's −2.35 and −1.61 mV; `signoff sim signoff/rosense.toml cmfb --corner slow --samples 0 -j 1`), against the 10 mV of the cmfb_error row.
 
 ## Noise
 
@@ -59,10 +59,10 @@ The share of each device pair in the 1/f power at ota1's input, from the per-dev
 
 | devices | landed, tt | resized, tt | resized, fast |
 |---|---|---|---|
-| input pair | 46.6 % | 71.0 % | 64.2 % |
-| PMOS sources | 42.0 % | 5.4 % | 7.4 % |
-| NMOS sinks | 11.0 % | 13.0 % | 12.2 % |
-| NMOS cascodes | 0.4 % | 10.6 % | 16.2 % |
+| input pair | 46.6 % | 66.6 % | 58.8 % |
+| PMOS sources | 42.0 % | 11.2 % | 15.0 % |
+| NMOS sinks | 11.0 % | 12.2 % | 11.2 % |
+| NMOS cascodes | 0.4 % | 10.0 % | 14.8 % |
 
 Before quoting these figures we checked that the kit's rppd resistors make noise in .noise. The rppd_noise bench feeds one rppd of the bias block's beta multiplier (w = 0.5 um, l = 92 um) from a 1 uA current source and compares its noise density at 1 MHz with that of a plain resistor set to the same value. `signoff sim signoff/rosense.toml rppd_noise --corner C --samples 0 -j 1` gave the following.
 
@@ -80,10 +80,10 @@ The ota1_offset bench closes ota1 in unity feedback around vcmi with the bias bl
 
 | figure, `make ota1-offset` at tt | landed ota1 | resized ota1 | limit |
 |---|---|---|---|
-| σ at ota1's input, 27 C (uV) | 555 | 143 | |
-| mean at the modulator input (uV) | −128 | −10 | |
-| 3σ at the modulator input, untrimmed (mV) | 2.45 | 0.63 | 4 |
-| largest change from 27 to 100 C at the modulator input (uV) | −189 (sample 3) | −118 (sample 1) | 300 |
+| σ at ota1's input, 27 C (uV) | 555 | 146 | |
+| mean at the modulator input (uV) | −128 | −13 | |
+| 3σ at the modulator input, untrimmed (mV) | 2.45 | 0.64 | 4 |
+| largest change from 27 to 100 C at the modulator input (uV) | −189 (sample 3) | −117 (sample 1) | 300 |
 | largest change from 27 to 0 C at the modulator input (uV) | 77 (sample 3) | 40 (sample 3) | |
 
 Both designs meet both limits. The bench has no switches, so the charge injection of the sampling and summing switches is not in these figures, and it ran at tt only. The resized ota1's input pair has more gm and its sinks and sources are longer, so the offset fell to about a quarter, and no change was made for the offset itself.
@@ -192,14 +192,14 @@ The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees
 | sources 24/3 um, with 600 fF CMFB capacitors | 6.52 | 7.86 | 9.05 | 63.9 |
 | sources 32/4 um, with 600 fF CMFB capacitors (landed now) | 6.25 | 7.44 | 9.05 | 63.9 |
 
-At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. The sources went back from 48/6 to 32/4 um to halve their gate capacitance on the CMFB control node (see the next design failure), and 24/3 um left too little margin at fast. With the resized ota1, the NMOS cascodes carry 10 to 16 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches (dc, trim_dac, trim, power) had not been rerun with the resized ota1 when these notes were written, except where the Results section says so.
+At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. The sources went back from 48/6 to 32/4 um to halve their gate capacitance on the CMFB control node (see the next design failure), and 24/3 um left too little margin at fast. With the resized ota1, the NMOS cascodes carry 10 to 15 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches (dc, trim_dac, trim, power) had not been rerun with the resized ota1 when these notes were written, except where the Results section says so.
 
 - **Slow common-mode start-up of the resized ota1.** The first whole-modulator runs with the resized ota1, `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=0.045 -j 1` at tt and slow, were refused by the start-up check, since integrator1's common mode still moved 0.40 V (tt) and 0.37 V (slow) over the 16 clocks before clock 32. In the tt run it reached vcmo only near clock 48. The sources' long gates put several pF on the CMFB control node, and the 50 fF switched capacitors moved it only a few percent a clock. The cmfb bench's deck, cut to ota1's two positive cases and 48 clocks and run by hand at slow, gave these common-mode errors (mV, late in phase 1, case 120 mV per side).
 
 | clock after the clock starts | 0 | 6 | 12 | 24 | 36 |
 |---|---|---|---|---|---|
 | landed ota1 | 176 | 40 | 7 | −2 | −3 |
-| resized, 50 fF switched capacitors | −139 | −358 | −331 | −164 | −15 |
+| resized (sources 48/6 um), 50 fF switched capacitors | −139 | −358 | −331 | −164 | −15 |
 | resized, 300 fF | −131 | −64 | −2 | −2 | −2 |
 | resized, 600 fF (landed now) | −126 | −4 | −3 | −2 | −2 |
 
