@@ -192,7 +192,7 @@ The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees
 | sources 24/3 um, with 600 fF CMFB capacitors | 6.52 | 7.86 | 9.05 | 63.9 |
 | sources 32/4 um, with 600 fF CMFB capacitors (landed now) | 6.25 | 7.44 | 9.05 | 63.9 |
 
-At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. The sources went back from 48/6 to 32/4 um to halve their gate capacitance on the CMFB control node (see the next design failure), and 24/3 um left too little margin at fast. With the resized ota1, the NMOS cascodes carry 10 to 15 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches (dc, trim_dac, trim, power) had not been rerun with the resized ota1 when these notes were written, except where the Results section says so.
+At equal gate area the short, wide pair had less 1/f noise and more gm than the long one. The sources went back from 48/6 to 32/4 um to halve their gate capacitance on the CMFB control node (see the next design failure), and 24/3 um left too little margin at fast. With the resized ota1, the NMOS cascodes carry 10 to 15 % of the 1/f power, since the wide pair's output resistance lets their noise reach the fold nodes. The whole-modulator benches were not run to completion with the resized ota1 (see the next design failure).
 
 - **Slow common-mode start-up of the resized ota1.** The first whole-modulator runs with the resized ota1, `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=0.045 -j 1` at tt and slow, were refused by the start-up check, since integrator1's common mode still moved 0.40 V (tt) and 0.37 V (slow) over the 16 clocks before clock 32. In the tt run it reached vcmo only near clock 48. The sources' long gates put several pF on the CMFB control node, and the 50 fF switched capacitors moved it only a few percent a clock. The cmfb bench's deck, cut to ota1's two positive cases and 48 clocks and run by hand at slow, gave these common-mode errors (mV, late in phase 1, case 120 mV per side).
 
@@ -203,4 +203,7 @@ At equal gate area the short, wide pair had less 1/f noise and more gm than the 
 | resized, 300 fF | −131 | −64 | −2 | −2 | −2 |
 | resized, 600 fF (landed now) | −126 | −4 | −3 | −2 | −2 |
 
-With 300 fF the dc run at tt was still refused, its common mode moving 12 mV over clocks 16 to 32 against the check's 10 mV, because the bias current rises over the first six clocks and the common mode dips to 0.18 V near clock 8 before it recovers. We made the switched capacitors 600 fF. Their transmission gates, unchanged, give a 32 ns time constant at slow, about a fifth of phase 1. In phase 1 the larger capacitors join the sense capacitors at the outputs, which lowered the phase-1 crossover by up to 1.8 MHz and the phase-1 common-mode margin by 13 to 30 degrees, to 84.5 degrees at least, and raised the phase-1 differential margin by up to 3.4 degrees. Phase 2 is unchanged, since there the switched capacitors sit between vcmo and the reference.
+With 300 fF the dc run at tt was still refused, its common mode moving 12 mV over clocks 16 to 32 against the check's 10 mV, because the bias current rises over the first six clocks and the common mode dips to 0.18 V near clock 8 before it recovers. We made the switched capacitors 600 fF and took the sources back from 48/6 to 32/4 um, which halves their gate capacitance on the control node. Their transmission gates, unchanged, give a 32 ns time constant at slow, about a fifth of phase 1. In phase 1 the larger capacitors join the sense capacitors at the outputs, which lowered the phase-1 crossover by up to 1.8 MHz and the phase-1 common-mode margin to 83.8 degrees at least, and raised the phase-1 differential margin by up to 3.4 degrees. Phase 2 is unchanged, since there the switched capacitors sit between vcmo and the reference.
+
+This is not yet fixed. The dc run at tt and 45 mV with the present ota1 was still refused: `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1` reported that cm1 moves 12.9 mV over the 16 clocks before clock 32. Sampled at each clock edge, integrator1's common mode now recovers from the start-up dip by clock 10 but then falls slowly, from 0.619 V at clock 16 to 0.605 V at clock 32 and 0.600 V at clock 46, a tail with a time constant near 20 clocks whose cause we have not found. The larger switched capacitors and the smaller sources did not shorten it, so the control node's capacitance is not its cause. The cause is still to be found, or else the start-up allowance must be set longer, since the architecture sets it to what the settling check passes at every corner, with 32 clocks at least. No dc run at slow or fast, and no trim_dac, trim or power run, was made with the present ota1.
+
