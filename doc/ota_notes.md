@@ -178,7 +178,7 @@ The amplifying path is unchanged. ota1's AC figures moved by at most 3.5 degrees
 | ota2 cm_pm_phase1_deg | 85.0 | 86.3 |
 | ota2 crossover_phase2_mhz | 9.87 | 8.90 |
 
-- **Flicker noise of ota1.** The landed ota1 integrated 20.1 to 24.4 uV of 1/f noise at the modulator input from 11.7 Hz to 24 kHz, against the 8 uV line of the DR budget (design review, finding 12). Its input pair had 96 um² of gate a side, and its 8/1 um PMOS sources added almost as much 1/f power as the pair (42 % against 47 %), with the sinks adding 11 %. A larger input pair alone could therefore not meet the budget, since a noiseless pair would still leave about 15 uV from the sinks and sources. We gave the pair 96 fingers of 12/1 um (1152 um² a side), kept short so that it stays in weak inversion, raised the tail to 80 uA to buy back the bandwidth that its gate capacitance takes from the phase-2 feedback factor, and made the sinks ten 12/8 um fingers (50 uA) and the sources eight 4/4 um fingers. The replica repeats every new finger. The flicker figure now reads 6.25, 5.88 and 7.44 uV at tt, slow and fast, the phase-2 crossover rose from 6.46 to 9.05 MHz at tt (7.67 MHz at fast, against the 5.3 MHz that settling needs), and the gain over swing at slow rose from 56.5 to 63.4 dB. The costs are 46 uA more supply current at tt (171.8 uA, over the architecture's 100 uA block budget, which the replica had already passed), phase-1 margins of 72 to 75 degrees in place of 73 to 85, a common-mode crossover near 0.5 MHz in phase 2, since the sources' gates now load the CMFB control node, a slow common-mode start-up that the next design failure describes, and about 3,500 um² of input gate with the replica. The steps, each run with `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` and its ota1_ac twin on the schematic, were these.
+- **Flicker noise of ota1.** The landed ota1 integrated 20.1 to 24.4 uV of 1/f noise at the modulator input from 11.7 Hz to 24 kHz, against the 8 uV line of the DR budget (design review, finding 12). Its input pair had 96 um² of gate a side, and its 8/1 um PMOS sources added almost as much 1/f power as the pair (42 % against 47 %), with the sinks adding 11 %. A larger input pair alone could therefore not meet the budget, since a noiseless pair would still leave about 15 uV from the sinks and sources. We gave the pair 96 fingers of 12/1 um (1152 um² a side), kept short so that it stays in weak inversion, raised the tail to 80 uA to buy back the bandwidth that its gate capacitance takes from the phase-2 feedback factor, and made the sinks ten 12/8 um fingers (50 uA) and the sources eight 4/4 um fingers. The replica repeats every new finger. The flicker figure now reads 6.25, 5.88 and 7.44 uV at tt, slow and fast, the phase-2 crossover rose from 6.46 to 9.05 MHz at tt (7.67 MHz at fast, against the 5.3 MHz that settling needs), and the gain over swing at slow rose from 56.5 to 63.4 dB. The costs are 46 uA more supply current at tt (171.8 uA, over the architecture's 100 uA block budget, which the replica had already passed), phase-1 margins of 72 to 75 degrees in place of 73 to 85, a common-mode crossover near 1.1 MHz in phase 2, since the sources' gates now load the CMFB control node, a slow common-mode start-up that the next design failure describes, and about 3,500 um² of input gate with the replica. The steps, each run with `signoff sim signoff/rosense.toml ota1_noise --corner C --samples 0 -j 1` and its ota1_ac twin on the schematic, were these.
 
 | step | flicker_uv tt | flicker_uv fast | crossover_phase2_mhz tt | gain_db tt |
 |---|---|---|---|---|
