@@ -29,6 +29,7 @@ blocks:
 
 ota1-offset:
 	$(SIM) ota1_offset --corner tt --samples 30 --out build/ota1_offset
+	python3 -m rosense.offset build/ota1_offset/spec/ota1_offset 30
 
 # The crossing corners stay out of signoff/, which CI runs whole, so this target
 # takes them from a configuration of their own. Failures are printed and kept.
