@@ -160,14 +160,27 @@ def place_tap(kind, net):
     cursor[0] = x + 2.0
 
 
-def place_group(names, well=None, tap_every=8):
+# The kit's latch-up rules (LU.a, LU.b) allow 20 um from any diffusion to a tie.
+# The taps sit at the foot of fingers up to 12 um tall, so a new tap comes before
+# any finger that would end more than this far from the last one.
+TAP_SPAN = 18.0
+
+
+def finger_pitch(name):
+    return 1.6 + micron(devices[name]["params"]["l"]) - 0.13
+
+
+def place_group(names, well=None):
     """Places fingers in the given order; a PMOS group sits in one NWell tied to `well`."""
     start = cursor[0]
     cursor[0] += 1.2
     tallest = 0.0
-    for index, name in enumerate(names):
-        if index % tap_every == 0:
+    place_tap("ntap" if well else "ptap", well or "vss")
+    last_tap = cursor[0]
+    for name in names:
+        if cursor[0] + finger_pitch(name) - last_tap > TAP_SPAN:
             place_tap("ntap" if well else "ptap", well or "vss")
+            last_tap = cursor[0]
         tallest = max(tallest, place_finger(name))
     place_tap("ntap" if well else "ptap", well or "vss")
     if well:
@@ -179,8 +192,11 @@ def fingers(name):
     return [name] * int(devices[name]["params"].get("ng", "1"))
 
 
-def interleave(first, second, count):
-    """ABBA order of `count` fingers each."""
+def interleave(first, second):
+    """ABBA order of the two devices' fingers, which must be as many a side."""
+    count = int(devices[first]["params"].get("ng", "1"))
+    if count != int(devices[second]["params"].get("ng", "1")):
+        raise SystemExit(f"{first} and {second} differ in their finger count")
     order = []
     for index in range(count):
         order += [first, second] if index % 2 == 0 else [second, first]
@@ -205,9 +221,9 @@ groups = [
     (sum((fingers(name) for name in group(trim, "sg13_lv_pmos")), []), "vdd"),
     ([name for name in devices if name.startswith("x") and "." not in name and devices[name]["model"] == "sg13_lv_nmos"], None),
     ([name for name in devices if "." not in name and devices[name]["model"] == "sg13_lv_pmos"], "vdd"),
-    (interleave(*sinks, 7) + sum((fingers(name) for name in group(core, "sg13_lv_nmos", sinks)), []), None),
-    (interleave(*sources, 2) + sum((fingers(name) for name in ota_vdd_pmos), []), "vdd"),
-    (interleave(*input_pair, 8), core + "tail"),
+    (interleave(*sinks) + sum((fingers(name) for name in group(core, "sg13_lv_nmos", sinks)), []), None),
+    (interleave(*sources) + sum((fingers(name) for name in ota_vdd_pmos), []), "vdd"),
+    (interleave(*input_pair), core + "tail"),
     (fingers(core + "xreplica_input"), core + "replica_tail"),
     (sum((fingers(name) for name in group(cmfb, "sg13_lv_nmos")), []), None),
     (sum((fingers(name) for name in group(cmfb, "sg13_lv_pmos")), []), "vdd"),
