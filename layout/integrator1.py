@@ -161,9 +161,10 @@ def place_tap(kind, net):
 
 
 # The kit's latch-up rules (LU.a, LU.b) allow 20 um from any diffusion to a tie.
-# The taps sit at the foot of fingers up to 12 um tall, so a new tap comes before
-# any finger that would end more than this far from the last one.
-TAP_SPAN = 18.0
+# A new tap comes before any finger that would end more than this far from the
+# last one. Taps go only between pairs of fingers, so that a tap never splits
+# the A B or B A pair of an interleaved order and its common centroid holds.
+TAP_SPAN = 20.0
 
 
 def finger_pitch(name):
@@ -177,8 +178,9 @@ def place_group(names, well=None):
     tallest = 0.0
     place_tap("ntap" if well else "ptap", well or "vss")
     last_tap = cursor[0]
-    for name in names:
-        if cursor[0] + finger_pitch(name) - last_tap > TAP_SPAN:
+    for index, name in enumerate(names):
+        reach = sum(finger_pitch(next_name) for next_name in names[index:index + 2 - index % 2])
+        if cursor[0] + reach - last_tap > TAP_SPAN:
             place_tap("ntap" if well else "ptap", well or "vss")
             last_tap = cursor[0]
         tallest = max(tallest, place_finger(name))
