@@ -98,7 +98,6 @@ flatten(subcircuits, "integrator1", "", {port: port for port in PORTS}, devices)
 # between the transistor row and the capacitor arrays. Transistor terminals rise on
 # Metal2, capacitor nets descend on Metal5, so no two wires of different nets share
 # a layer where they cross.
-CHANNEL_BOTTOM = 16.0
 TRACK_PITCH = 0.7
 connections = {}
 
@@ -141,9 +140,63 @@ def place_finger(name):
 
 
 def riser(x, y, net):
+    if net in local_track:
+        box("Metal2", x - 0.1, y, x + 0.1, local_track[net] + 0.15)
+        square("Via2", x, local_track[net], 0.19)
+        local_connections.setdefault(net, []).append(x)
+        return
     box("Metal2", x - 0.1, y, x + 0.1, track_y(net) + 0.15)
     square("Via2", x, track_y(net), 0.19)
     connect(net, x)
+
+
+# LOCAL TRACKS
+# In ota1's large groups a net that many fingers share runs on a Metal3 track of
+# its own just above the row, and only one riser takes it up to the channel. A
+# riser per finger up to the channel would load the summing nodes with about
+# 1.5 pF, most of it to the tail beside them.
+LOCAL_BOTTOM = 13.4
+LOCAL_SHARE = 4
+local_track = {}
+local_connections = {}
+
+
+def local_nets(names, well):
+    """Nets with LOCAL_SHARE or more terminals in the group. The gates and the
+    sources alternate in the middle, so that each gate of a pair lies beside the
+    common source, and the drains lie on either side of them."""
+    roles = {"drain": [], "gate": [], "source": []}
+    terminals = {}
+    for name in names:
+        drain, gate, source, bulk = devices[name]["nets"]
+        for role, net in (("drain", drain), ("gate", gate), ("source", source)):
+            terminals[net] = terminals.get(net, 0) + 1
+            if not any(net in nets for nets in roles.values()):
+                roles[role].append(net)
+    shared = {net for net, count in terminals.items() if count >= LOCAL_SHARE}
+    drains = [net for net in roles["drain"] if net in shared]
+    sources = [net for net in roles["source"] if net in shared]
+    gates = [net for net in roles["gate"] if net in shared]
+    middle = []
+    for index in range(max(len(gates), len(sources))):
+        middle += gates[index:index + 1] + sources[index:index + 1]
+    half = len(drains) // 2
+    return drains[:half] + middle + drains[half:]
+
+
+def draw_local_tracks():
+    """Each local track leaves past the group's last tap on its own riser."""
+    for index, (net, y) in enumerate(list(local_track.items())):
+        exit_x = cursor[0] + 0.3 + index * 0.6
+        xs = local_connections.get(net, []) + [exit_x]
+        box("Metal3", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+        square("Via2", exit_x, y, 0.19)
+        local_track.pop(net)
+        riser(exit_x, y - 0.15, net)
+        local_track[net] = y
+    cursor[0] += 0.6 * len(local_track)
+    local_track.clear()
+    local_connections.clear()
 
 
 def place_tap(kind, net):
@@ -171,8 +224,11 @@ def finger_pitch(name):
     return 1.6 + micron(devices[name]["params"]["l"]) - 0.13
 
 
-def place_group(names, well=None):
+def place_group(names, well=None, local=False):
     """Places fingers in the given order; a PMOS group sits in one NWell tied to `well`."""
+    if local:
+        for index, net in enumerate(local_nets(names, well)):
+            local_track[net] = LOCAL_BOTTOM + index * TRACK_PITCH
     start = cursor[0]
     cursor[0] += 1.2
     tallest = 0.0
@@ -187,6 +243,7 @@ def place_group(names, well=None):
     place_tap("ntap" if well else "ptap", well or "vss")
     if well:
         box("NWell", start + 0.2, -0.6, cursor[0] - 0.4, tallest + 0.31)
+    draw_local_tracks()
     cursor[0] += 2.0
 
 
@@ -223,17 +280,17 @@ groups = [
     (sum((fingers(name) for name in group(trim, "sg13_lv_pmos")), []), "vdd"),
     ([name for name in devices if name.startswith("x") and "." not in name and devices[name]["model"] == "sg13_lv_nmos"], None),
     ([name for name in devices if "." not in name and devices[name]["model"] == "sg13_lv_pmos"], "vdd"),
-    (interleave(*sinks) + sum((fingers(name) for name in group(core, "sg13_lv_nmos", sinks)), []), None),
-    (interleave(*sources) + sum((fingers(name) for name in ota_vdd_pmos), []), "vdd"),
-    (interleave(*input_pair), core + "tail"),
-    (fingers(core + "xreplica_input"), core + "replica_tail"),
+    (interleave(*sinks) + sum((fingers(name) for name in group(core, "sg13_lv_nmos", sinks)), []), None, True),
+    (interleave(*sources) + sum((fingers(name) for name in ota_vdd_pmos), []), "vdd", True),
+    (interleave(*input_pair), core + "tail", True),
+    (fingers(core + "xreplica_input"), core + "replica_tail", True),
     (sum((fingers(name) for name in group(cmfb, "sg13_lv_nmos")), []), None),
     (sum((fingers(name) for name in group(cmfb, "sg13_lv_pmos")), []), "vdd"),
 ]
 
 # Tracks are given in order of first use, one per net.
 nets_in_order = []
-for names, well in groups:
+for names, well, *_ in groups:
     for name in names:
         drain, gate, source, bulk = devices[name]["nets"]
         for net in (source, drain, gate):
@@ -259,6 +316,8 @@ for bit in range(5, -1, -1):
 # Static nets separate the four, which would otherwise couple side to side.
 summing = ["trim6", "topp", "test", "sumn", "vcmo", "sump", "vcmi", "topn", "ib1"]
 nets_in_order = bank_tracks + [net for net in nets_in_order if net not in bank_tracks + summing] + summing
+most_local = max(len(local_nets(names, well)) for names, well, *local in groups if local)
+CHANNEL_BOTTOM = LOCAL_BOTTOM + TRACK_PITCH * (most_local + 1)
 TRACK = {net: CHANNEL_BOTTOM + TRACK_PITCH * index for index, net in enumerate(nets_in_order)}
 CHANNEL_TOP = CHANNEL_BOTTOM + TRACK_PITCH * len(nets_in_order)
 
@@ -267,8 +326,8 @@ def track_y(net):
     return TRACK[net]
 
 
-for names, well in groups:
-    place_group(names, well)
+for names, well, *local in groups:
+    place_group(names, well, *local)
 ROW_END = cursor[0]
 
 
