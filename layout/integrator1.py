@@ -316,6 +316,13 @@ for bit in range(5, -1, -1):
 # Static nets separate the four, which would otherwise couple side to side.
 summing = ["trim6", "topp", "test", "sumn", "vcmo", "sump", "vcmi", "topn", "ib1"]
 nets_in_order = bank_tracks + [net for net in nets_in_order if net not in bank_tracks + summing] + summing
+# Each output lies between two static nets that run the length of ota1, so both
+# carry the same wiring capacitance. The CMFB control stays away from them, as
+# wiring from one output alone would add to that output's sense capacitor.
+outputs = [core + "replica_fold", "outp", "vdd", "outn", "xamp.reference"]
+place = min(nets_in_order.index(net) for net in outputs)
+nets_in_order = [net for net in nets_in_order if net not in outputs]
+nets_in_order[place:place] = outputs
 most_local = max(len(local_nets(names, well)) for names, well, *local in groups if local)
 CHANNEL_BOTTOM = LOCAL_BOTTOM + TRACK_PITCH * (most_local + 1)
 TRACK = {net: CHANNEL_BOTTOM + TRACK_PITCH * index for index, net in enumerate(nets_in_order)}
