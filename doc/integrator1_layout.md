@@ -107,4 +107,4 @@ Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are 
 - No bench has run to its end on the extracted netlist. The configuration signoff/integrator1.toml holds the trim_dac bench for the trim_step row, whose run at tt on the extracted netlist stopped (section Trim DAC bench). ota1_ac and dc were not run on it.
 - The planted layout fault (one MSB trim unit wired to bit 4's node, design review, finding 7) is not written.
 - No LEF, no density fill and no antenna check.
-- The floorplan keeps its single transistor row, so two thirds of the cell above ota1 is empty. A second row, mirrored above the channel to the right of the capacitors, would take about a third off the area. Its risers would have to cross the channel on Metal4, clear of the capacitors' via stacks.
+- The floorplan keeps its single transistor row, so nearly half the cell, above ota1 and to the right of the capacitors, is empty. A second row, mirrored above the channel to the right of the capacitors, would take about a third off the area. Its risers would have to cross the channel on Metal4, clear of the capacitors' via stacks.
