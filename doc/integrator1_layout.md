@@ -97,6 +97,8 @@ The trim_dac bench ran at tt with no mismatch from signoff/integrator1.toml, onc
 
 The commands were `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1 --schematic --out build/trim_dac_schematic_tt` and the same without --schematic. The extracted run stopped at 193.5 µs with 'timestep too small' on vdd#branch, 51 minutes into its 60-minute limit. That is clock 589 of 728, 243.7 ns into the clock, where the bench's steering flags change three quarters into a clock with 1 ns edges, outside the bench's step windows. The schematic run passed the same point and finished. We have not found the cause, and the extracted figures, trim_step among them, are still open.
 
+With the resized ota1 the bench's limit is 15 minutes. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1 --out build/trim_dac_ext_tt` on the extracted netlist did not finish within it, neither on the layout with a riser per finger (commit 675a295) nor on the present one with local tracks (commit 2615e2e, --out build/trim_dac_ext_tt_2615e2e). Neither run printed a figure, so the trim_step row is still not measured on the extracted layout. The schematic column above predates the resized ota1.
+
 ## Schematic change
 
 Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are now ten, four and ten units a side, which keeps Cs = Ci1 = 6.0 pF and makes Cr1/Cs exactly 0.40. `signoff sim signoff/rosense.toml ota1_ac --corner tt --samples 0 -j 1` on the changed schematic gave the figures of the OTA notes at tt unchanged (gain_db 57.2, pm_phase1_deg 84.6, pm_phase2_deg 93.0, cm_pm_phase1_deg 101.6, cm_pm_phase2_deg 91.3, idd_ua 126.1). benches/ota1_ac.sp still lumps the capacitors into single cmim, which differ from the arrays by 0.05 %, so it was not changed.
