@@ -53,6 +53,8 @@ layout:
 	rm -rf build/layout/drc
 	$(PYTHON_EXE) $(DRC) --path=build/layout/integrator1.gds --topcell=integrator1 \
 		--run_dir=build/layout/drc --mp=1 --no_density
+	signoff extract -D merged= --to build/extracted/magic signoff/integrator1.toml integrator1
+	python3 -m rosense.fingers build/extracted/magic/integrator1.spice build/extracted/integrator1_merged.spice
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON_EXE) layout/picture.py
 

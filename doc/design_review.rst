@@ -23,7 +23,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - high
      - Drift of ota1's load-referred offset. With a constant-gm bias the pair's gm rises with temperature while the loads' does not, so a large offset from the sinks and sources changes by 5 to 10 % between 27 and 100 C.
      - Large, long sinks and sources, a load-referred σ under 1 mV at the input and an untrimmed 3σ under 4 mV. The fallback grows the current sources, never the input pair alone.
-     - benches/ota1_offset.sp over 30 samples at 0, 27 and 100 C (`make ota1-offset`), and the offset_drift row
+     - benches/ota1_offset.sp over 30 samples at 0, 27 and 100 C (`make ota1-offset`, schematic, tt, without the switches): an untrimmed 3σ of 0.64 mV at the modulator input and a largest change of −117 µV from 27 to 100 C with ota1 as sized for its 1/f noise, and the offset_drift row, which has no figure yet
    * - 3
      - medium
      - Stability shown in phase 2 only. In phase 1 ota1 sees only Ci1 at its input and C2s at its output, so its feedback factor rises from about 0.39 to about 0.9 and the loop crosses near eight times higher.
@@ -49,6 +49,11 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - A planted layout fault that removes one MSB unit sits on the trim_monotonic limit and passes about half the time.
      - Plant one MSB unit wired to bit 4's node instead, so the step from 31 to 32 is one unit negative on every sample.
      - not built yet: the patch to layout/integrator1.py and its two [[fault]] entries stand in signoff/pending (fault_trim_unit_wiring)
+   * - 8
+     - medium
+     - The model can't follow the transistors at ±45 mV at slow if ota1's gain falls with its output swing, since v1 then holds 90 mV and leaks more than a small-signal gain predicts.
+     - ota1 holds 56 dB over ±120 mV per side at slow, and the model will take its gain as a function of output from a DC sweep.
+     - the ota1_gain_swing row (ota1_swing bench, smallest gain over ±120 mV per side, 63.4 dB at slow on the schematic); the model's part waits for the model (signoff/pending, model and model_agreement)
    * - 9
      - low
      - A reference load that depends on the bitstream. A DAC bottom plate that ends phase 2 at vref draws nothing in the next cycle, so the reference current changes with the input.
@@ -59,6 +64,11 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - offset_trimmed loses its schematic figure once integrator1's layout key applies in the models configuration.
      - Keep a recorded `signoff sim --schematic` run of trim once the layout key is in signoff/rosense.toml.
      - not done: signoff/rosense.toml still simulates integrator1's schematic, and no trim run finishes yet (signoff/pending, integrator1_layout and offset_trimmed)
+   * - 12
+     - high
+     - ota1's flicker noise lies in the band, since ota1 is neither chopped nor double-sampled, and a model with white noise alone would report a DR several dB high.
+     - The ota1_noise bench fits a white, a 1/f and a 1/f² part to .noise in the phase-2 network and prints the 1/f integral from 11.7 Hz to 24 kHz at the modulator input. ota1 was resized to meet 8 µV: an input pair of 1152/1 µm a side, 120/8 µm sinks and 32/4 µm sources, since the landed sources gave 42 % of the 1/f power. The rppd resistors were checked to make their thermal noise in .noise.
+     - the ota1_flicker row at every corner (6.25, 5.88 and 7.44 µV at tt, slow and fast on the schematic, against 21.1 to 24.4 µV before), tests/test_noise.py; the model's coloured sequence waits for the model (signoff/pending, dr)
    * - 13
      - medium
      - error_mv as a signed difference with only an upper limit. With bs stuck at 0 every error is negative and both function rows pass with a dead modulator.
