@@ -83,21 +83,26 @@ The coupling of each trim bank to its own side's top plate, from the extracted n
 
 The fixed parts add 1.1 fF at code 31 against 0.3 fF at code 32, or 0.83 fF more at code 31 than the line through codes 0 and +32. Referred to the input (2 vref ΔC/Cs) that is an INL of about 28 µV at code 31 against the line through codes 0 and +32, inside the 30 µV budget. The first routing, with the top-plate bus beside the bank buses and every bank line across the whole half, gave fixed parts of 1 to 7 fF.
 
+## Extracted netlist
+
+Magic extracts every transistor finger as its own device, 468 of them, since every finger is its own PCell. A scratch copy of the trim_dac bench's deck on that netlist took 3.9 CPU s a clock at tt, against 0.85 s with the same wiring and each device's fingers merged, so a 729-clock run would take about 47 CPU minutes. `make layout` therefore extracts Magic's netlist first (`signoff extract -D merged= --to build/extracted/magic`), and rosense/fingers.py merges the fingers that share model, gate, bulk, length, finger width and the pair of diffusion nets into one instance with their summed width, areas and perimeters and ng set to their count, keeping every wiring capacitor. The result, build/extracted/integrator1_merged.spice, is the netlist that signoff/integrator1.toml names as extracted, and signoff matches it against the schematic like Magic's own. It has 106 MOS.
+
+Over 60 clocks of the same scratch deck at tt, v1 late in phase 1 on the merged netlist drifted from the per-finger one by about 5.5 µV a clock, an input-referred offset difference of about 5.5 µV, which the trim figures do not see since every code is referred to code 0. The per-finger netlist draws each finger's diffusions apart, and the merged one sums them, so the two differ in junction area on the shared nets.
+
 ## Trim DAC bench
 
-The trim_dac bench ran at tt with no mismatch from signoff/integrator1.toml, once on the schematic with the unit capacitors and without wire loads, and once on the extracted netlist of commit a703cf7, whose trim routing is the present one.
+`signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1` on the merged extracted netlist of the present layout and ota1 gave these figures, beside `signoff sim signoff/rosense.toml trim_dac --corner tt --samples 0 -j 1` on the schematic with the same ota1. The bench runs integrator1 on ideal phases (Trim DAC notes, section Simulation settings).
 
 | figure | schematic, tt | extracted, tt |
 |---|---|---|
-| step_uv | 172.3 | not measured |
-| min_step_uv | 171.4 | not measured |
-| range_mv | 10.805 | not measured |
-| inl_uv | 0.8 | not measured |
-| pair_spread_uv | 0.2 | not measured |
+| step_uv | 172.47 | 190.36 |
+| min_step_uv | 170.99 | 159.60 |
+| range_mv | 10.803 | 11.348 |
+| inl_uv | 1.56 | 20.34 |
+| step_neg_uv, step_pos_uv | 171.47, 171.39 | 184.30, 188.54 |
+| pair_spread_uv | 1.35 | 6.71 |
 
-The commands were `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1 --schematic --out build/trim_dac_schematic_tt` and the same without --schematic. The extracted run stopped at 193.5 µs with 'timestep too small' on vdd#branch, 51 minutes into its 60-minute limit. That is clock 589 of 728, 243.7 ns into the clock, where the bench's steering flags change three quarters into a clock with 1 ns edges, outside the bench's step windows. The schematic run passed the same point and finished. We have not found the cause, and the extracted figures, trim_step among them, are still open.
-
-With the resized ota1 the bench's limit is 15 minutes. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1 --out build/trim_dac_ext_tt` on the extracted netlist did not finish within it, neither on the layout with a riser per finger (commit 675a295) nor on the present one with local tracks (commit 2615e2e, --out build/trim_dac_ext_tt_2615e2e). Neither run printed a figure, so the trim_step row is still not measured on the extracted layout. The schematic column above predates the resized ota1.
+The extracted run took about 13 minutes beside three other runs. The range grows by 5 % and the steps by 7 to 11 %, since the bank wiring adds to each bank's capacitance into the top plate, and the INL of 20 µV against the line through codes 0 and +32 is inside the 30 µV of the trim budget (design review, finding 6). trim_step is met at tt with 10 µV to spare. Before the bench left the clock generator out, an extracted run of the earlier layout stopped at clock 589 on 'timestep too small', and runs on the resized layout did not finish within 15 minutes.
 
 ## Schematic change
 
@@ -106,7 +111,7 @@ Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are 
 ## Not done
 
 - signoff/rosense.toml has no layout key for integrator1 yet, so every bench there still runs the schematic, which has now lost its wire loads.
-- No bench has run to its end on the extracted netlist. The configuration signoff/integrator1.toml holds the trim_dac bench for the trim_step row, whose run at tt on the extracted netlist stopped (section Trim DAC bench). ota1_ac and dc were not run on it.
+- Only the trim_dac bench has run on the extracted netlist, at tt outside CI. ota1_ac and dc were not run on it.
 - The planted layout fault (one MSB trim unit wired to bit 4's node, design review, finding 7) is not written.
 - No LEF, no density fill and no antenna check.
 - The floorplan keeps its single transistor row, so nearly half the cell, above ota1 and to the right of the capacitors, is empty. A second row, mirrored above the channel to the right of the capacitors, would take about a third off the area. Its risers would have to cross the channel on Metal4, clear of the capacitors' via stacks.

@@ -205,5 +205,7 @@ At equal gate area the short, wide pair had less 1/f noise and more gm than the 
 
 With 300 fF the dc run at tt was still refused, its common mode moving 12 mV over clocks 16 to 32 against the check's 10 mV, because the bias current rises over the first six clocks and the common mode dips to 0.18 V near clock 8 before it recovers. We made the switched capacitors 600 fF and took the sources back from 48/6 to 32/4 um, which halves their gate capacitance on the control node. Their transmission gates, unchanged, give a 32 ns time constant at slow, about a fifth of phase 1. In phase 1 the larger capacitors join the sense capacitors at the outputs, which lowered the phase-1 crossover by up to 1.8 MHz and the phase-1 common-mode margin to 83.8 degrees at least, and raised the phase-1 differential margin by up to 3.4 degrees. Phase 2 is unchanged, since there the switched capacitors sit between vcmo and the reference.
 
-This is not yet fixed. The dc run at tt and 45 mV with the present ota1 was still refused: `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1` reported that cm1 moves 12.9 mV over the 16 clocks before clock 32. Sampled at each clock edge, integrator1's common mode now recovers from the start-up dip by clock 10 but then falls slowly, from 0.619 V at clock 16 to 0.605 V at clock 32 and 0.600 V at clock 46, a tail with a time constant near 20 clocks whose cause we have not found. The larger switched capacitors and the smaller sources did not shorten it, so the control node's capacitance is not its cause. The cmfb bench at slow, whose summing nodes have resistive DC paths, shows no such tail, its ota1 common mode staying within 1 mV of its final value from clock 8 on. The tail therefore likely comes from integrator1's floating summing nodes, for example through the larger pair's gate leakage, whose common mode the CMFB does not hold, but we have not checked this. The cause is still to be found, or else the start-up allowance must be set longer, since the architecture sets it to what the settling check passes at every corner, with 32 clocks at least. No dc run at slow or fast, and no trim_dac, trim or power run, was made with the present ota1.
+The dc run at tt and 45 mV with the present ota1 was still refused at first: `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1` reported that cm1 moves 12.9 mV over the 16 clocks before clock 32. Sampled at each clock edge, integrator1's common mode now recovers from the start-up dip by clock 10 but then falls slowly, from 0.619 V at clock 16 to 0.605 V at clock 32 and 0.600 V at clock 46, a tail with a time constant near 20 clocks whose cause we have not found. The larger switched capacitors and the smaller sources did not shorten it, so the control node's capacitance is not its cause. The cmfb bench at slow, whose summing nodes have resistive DC paths, shows no such tail, its ota1 common mode staying within 1 mV of its final value from clock 8 on. The tail therefore likely comes from integrator1's floating summing nodes, for example through the larger pair's gate leakage, whose common mode the CMFB does not hold, but we have not checked this. The cause is still to be found, or else the start-up allowance must be set longer, since the architecture sets it to what the settling check passes at every corner, with 32 clocks at least. At that point no dc run at slow or fast, and no trim_dac, trim or power run, was made with the present ota1.
+
+We set the start-up allowance of every whole-modulator run to 64 clocks, the figure of the design review's first finding, which the tail passes. `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=0.045 -j 1` on the schematic then met function at tt, slow and fast, with errors of 0.082, 0.082 and 0.456 mV, and `signoff sim signoff/rosense.toml trim_dac --corner tt --samples 0 -j 1` passed its own 5 mV settling check of the common mode at clock 64. The tail's cause is still not found.
 
