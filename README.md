@@ -65,7 +65,7 @@ python3 -m pip install -r requirements.txt
 make test && make typ
 ```
 
-`make typ` runs the five dc inputs at tt side by side. Each run is 288 clocks after the supply ramp, about 12 minutes at the 2.3 CPU s a clock of the dc runs above, so with five free cores `make typ` takes about as long as one run. It writes the runs under build/typ and its printout to build/typ.log, and then says plainly whether function_typ is met. `signoff sim` also judges model_agreement on the dc runs, which waits for the model, so its own verdict there is not the one to read. A run that stops or prints no figure never reads as met, and `make typ` then exits non-zero.
+`make typ` runs the five dc inputs at tt side by side. Each run is 320 clocks after the supply ramp, 64 of start-up and 256 in the window, about 15 to 20 minutes at the 2.8 to 3.7 CPU s a clock measured so far, so with five free cores `make typ` takes about as long as one run. It writes the runs under build/typ and its printout to build/typ.log, and then says plainly whether function_typ is met. `signoff sim` also judges model_agreement on the dc runs, which waits for the model, so its own verdict there is not the one to read. A run that stops or prints no figure never reads as met, and `make typ` then exits non-zero.
 
 | target | does |
 |---|---|
@@ -75,7 +75,8 @@ make test && make typ
 | `make trim SEED=4` | the production trim procedure on mismatch samples 1 to 4 side by side (signoff sim takes no single sample), printing sample 4's figures |
 | `make blocks` | the block benches at tt, slow and fast |
 | `make ota1-offset` | ota1's offset and its change from 27 to 0 and 100 C over 30 mismatch samples |
-| `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts and matches it with `signoff extract`, and redraws doc/integrator1_layout.png |
+| `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts it with `signoff extract`, merges each device's fingers (rosense/fingers.py) for the extracted runs, checks the match, and redraws doc/integrator1_layout.png |
+| `make crossings` | the blocks' short benches once at the four crossing corners of crossings/rosense_crossings.toml, outside CI (doc/crossings.md) |
 | `make signoff` | `signoff run` on every configuration, stopping at the first that fails |
 
 CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test` and `make layout`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
