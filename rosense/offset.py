@@ -81,10 +81,7 @@ def main(arguments: list[str]) -> int:
     try:
         count = int(arguments[1])
         result = summary(read_samples(arguments[0], count))
-    except ValueError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    except SimulationError as error:
+    except (ValueError, SimulationError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
