@@ -102,7 +102,7 @@ Over 60 clocks of the same scratch deck at tt, v1 late in phase 1 on the merged 
 | step_neg_uv, step_pos_uv | 171.47, 171.39 | 184.30, 188.54 |
 | pair_spread_uv | 1.35 | 6.71 |
 
-The extracted run took about 13 minutes beside three other runs. The range grows by 5 % and the steps by 7 to 11 %, since the bank wiring adds to each bank's capacitance into the top plate, and the INL of 20 µV against the line through codes 0 and +32 is inside the 30 µV of the trim budget (design review, finding 6). trim_step is met at tt with 10 µV to spare. Before the bench left the clock generator out, an extracted run of the earlier layout stopped at clock 589 on 'timestep too small', and runs on the resized layout did not finish within 15 minutes.
+The extracted run took about 13 minutes beside three other runs. The range grows by 5 % and the steps by 7 to 11 %, since the bank wiring adds to each bank's capacitance into the top plate, and the INL of 20 µV against the line through codes 0 and +32 is inside the 30 µV of the trim budget (design review, finding 6). trim_step is met at tt with 10 µV to spare. The same command at slow and fast (`--corner slow,fast -j 2`) gave 198.48 µV, 158.68 µV, 11.455 mV and 30.5 µV at fast, with the orders within 16.9 µV, while at slow the post script refused the fit, since the two d orders of 70 codes read up to 84 µV apart, code 47 giving 8384.2 µV at v1 = −3.5 mV and 8468.7 µV at v1 = 83.2 mV. A difference that follows d and v1 is the sign of ota1 still settling the 1-bit DAC's step when phase 2 ends (Trim DAC notes, section Steps off at slow), and the extracted summing nodes carry about 0.6 pF of wiring that the schematic has not, 245 fF of it to ota1's tail. trim_step on the extracted core therefore stands in signoff/pending at slow. Before the bench left the clock generator out, an extracted run of the earlier layout stopped at clock 589 on 'timestep too small', and runs on the resized layout did not finish within 15 minutes.
 
 ## Schematic change
 
