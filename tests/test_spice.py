@@ -96,9 +96,9 @@ def test_read_table_time_columns(tmp_path):
     (tmp_path / "back.txt").write_text("0 0 0 1\n2e-9 0.5 2e-9 1\n1e-9 0.5 1e-9 1\n")
     with pytest.raises(SimulationError, match="increase"):
         spice.read_table(tmp_path / "back.txt", ["clk", "bs"])
-    (tmp_path / "repeat.txt").write_text("0 0 0 1\n1e-9 0.5 1e-9 1\n1e-9 0.6 1e-9 1\n")
+    # a time printed with nine digits, as wrdata does without numdgt=15
     with pytest.raises(SimulationError, match="increase"):
-        spice.read_table(tmp_path / "repeat.txt", ["clk", "bs"])
+        spice.read_table(CASES / "wrdata_repeated_time.txt", ["clk", "bs"])
 
 
 def test_run_good_deck(tmp_path):
