@@ -112,6 +112,7 @@ Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are 
 
 - signoff/rosense.toml has no layout key for integrator1 yet, so every bench there still runs the schematic, which has now lost its wire loads.
 - Only the trim_dac bench has run on the extracted netlist, at tt outside CI. ota1_ac and dc were not run on it.
+- The trim_dac bench also holds the bias block, which has no layout, so signoff judges its runs on the extracted integrator1 as schematic figures (the item trim_step/schematic) and leaves the extracted trim_step unmeasured. Driving ib1, vcmi and vcmo from ideal sources at each corner's bias levels, or drawing the bias block, would make the figure an extracted one.
 - The planted layout fault (one MSB trim unit wired to bit 4's node, design review, finding 7) is not written.
 - No LEF, no density fill and no antenna check.
 - The floorplan keeps its single transistor row, so nearly half the cell, above ota1 and to the right of the capacitors, is empty. A second row, mirrored above the channel to the right of the capacitors, would take about a third off the area. Its risers would have to cross the channel on Metal4, clear of the capacitors' via stacks.
