@@ -25,6 +25,12 @@ Both DACs take their charge from one 0.1 V reference. A reference capacitor is c
  bs ──► sinc3 (decimate by 64) ──► dout[19:0], valid (48 kS/s)      not built yet
 ```
 
+## Layout
+
+The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and ota1, is drawn by layout/integrator1.py from the kit's PCells, and `make layout` builds it, runs the kit's DRC and extracts it (doc/integrator1_layout.md). CI rebuilds it from the script, and signoff/integrator1.toml judges its DRC, its match with the schematic and the trim DAC's step on its extracted netlist. The picture is generated from the GDS by layout/picture.py.
+
+![integrator1 layout](doc/integrator1_layout.png)
+
 ## Results
 
 Every figure below comes from the schematic, in the run of `.ci/run` in a fresh clone (`signoff run signoff/rosense.toml`). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). Where a row has mismatch samples, the cell gives the range over its four. No figure comes from an extracted layout or from the model yet.
@@ -81,13 +87,15 @@ make test && make typ
 
 CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test` and `make layout`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
-## Layout of the repository
+## Repository
 
 | folder | holds |
 |---|---|
 | circuits/ | one subcircuit a file: bias, clock_phases, ota1, ota2, trim_dac, comparator, integrator1, integrator2, rosense |
 | benches/ | plain ngspice decks |
-| rosense/ | product code: sinc3 weighting, trim procedure, settling check, worst-phase choice, the whole-modulator runs |
+| rosense/ | product code: sinc3 weighting, trim procedure, settling check, worst-phase choice, noise fit, offset summary, finger merging, the whole-modulator runs |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the modulator (rosense.toml) and of the drawn core (integrator1.toml), and the pending list |
+| layout/ | the integrator1 layout script and its picture |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | doc/ | design review table and design notes |
