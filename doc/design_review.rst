@@ -82,7 +82,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
    * - 15
      - high
      - The clock generator's starved delays set off internal edges in the middle of a phase (free1 58 ns after the falling clock edge at slow), which the step control can't see, so runs with a step longer than 0.5 ns stopped on 'timestep too small', and the 0.5 ns step cost 3.0 to 3.2 CPU s a clock.
-     - Each delay is fast in the direction that withdraws a phase, and the edges that a slow delay ramp sets off are slowed by capacitance on the nodes they sweep, so every internal edge falls within 28 ns of a clock edge at slow and no step has to carry a whole edge. The step is held short only over the 40 ns after each clock edge by two unconnected capacitors driven in quadrature, with gear and 2 ns between, and the start-up allowance is 32 clocks. Against reltol 1e-5 references the output moves by 1.8, 0.0 and 5.5 µV at tt, slow and fast. A clock costs about 2.6 CPU s and 575 points, still over the 1.5 s that CI needs, so no trim run can finish in CI, and simulation_cost, offset_trimmed and offset_drift stay in signoff/pending.
+     - Each delay is fast in the direction that withdraws a phase, and the edges that a slow delay ramp sets off are slowed by capacitance on the nodes they sweep, so every internal edge falls within 28 ns of a clock edge at slow and no step has to carry a whole edge. The step is held short only over the 40 ns after each clock edge by two unconnected capacitors driven in quadrature, with gear and 2 ns between, and the start-up allowance was 32 clocks, back to 64 since ota1's resize for its 1/f noise left a slow common-mode tail (doc/ota_notes.md). Against reltol 1e-5 references the output moves by 1.8, 0.0 and 5.5 µV at tt, slow and fast. A clock costs about 2.6 CPU s and 575 points, still over the 1.5 s that CI needs, so no trim run can finish in CI, and simulation_cost, offset_trimmed and offset_drift stay in signoff/pending.
      - clock_phases.latest_edge_ns (row clock_latest_edge), dc at every corner, cpu_s_per_clock and points_per_clock of each dc run, the reference runs in doc/modulator_notes.md
    * - 16
      - high
