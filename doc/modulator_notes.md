@@ -219,3 +219,15 @@ The run at +20 mV stopped on 'timestep too small' at 53.76 µs, 5.0 ns after a r
 The scratch runs above, with the window from clock 32, read vref_pattern_pct of 0.019 % at tt, 0.027 % at slow and 0.116 % at fast, with 1.501, 1.645 and 1.375 µA.
 
 The reference load is now the same at every input, but it is 13 % below 2·fs·vref·(Cr1 + C2r), 1.725 µA with the drawn 2.406 pF and 0.401 pF. The charge that the returning capacitors dump into vcmi in the gap pulls vcmi down by about 27 mV at tt, and it recovers by 32 mV during phase 1. The top plate of the capacitor that goes to vref in phase 1 rises with it, so the reference gives (Cr1 + C2r)·(vref − 32 mV) on that side, and the bias divider gives the rest. The same happens on every clock, so it neither follows the bitstream nor changes the charge fed back, which is set by the plate voltages at the ends of phase 1 and phase 2. With vcmi driven from an ideal 0.2·vdd through 10 Ω in a scratch copy, the run at tt and +45 mV reads 1.771 µA with 0.023 %, which is 2·fs·vref·(Cr1 + C2r) plus the bottom plates' wiring and junctions.
+
+## Stops with the resized ota1
+
+In the run of `.ci/run` on a fresh clone of commit 498fdd4, the first with ota1 resized for its 1/f noise (doc/ota_notes.md) and integrator2's wider sampling gates (doc/integrator2_notes.md), three of the fifteen dc runs stopped on 'timestep too small' with the log naming node clk.
+
+| corner, input | stop | clock | after the rising clock edge |
+|---|---|---|---|
+| tt, 0 mV | 27.72 µs | 79 | about 7 ns |
+| tt, −20 mV | 78.50 µs | 235 | about 6 ns |
+| fast, −20 mV | 56.37 µs | 167 | about 6 ns |
+
+All three stopped inside the step window, where phase 2 has just ended, the 1-bit DAC's bottom plates return to vss and the gap opens for the comparator. The other twelve runs reached the end of their window and met function and vref_pattern, and the same circuit had met function at +45 mV at tt, slow and fast in runs of `signoff sim signoff/rosense.toml dc --at vin=0.045` before CI. We have not yet looked at these three stops node by node, so their cause is not known, and function_typ, function and vref_pattern stand in signoff/pending for the inputs where they have no figure.
