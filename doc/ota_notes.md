@@ -209,3 +209,5 @@ The dc run at tt and 45 mV with the present ota1 was still refused at first: `si
 
 We set the start-up allowance of every whole-modulator run to 64 clocks, the figure of the design review's first finding, which the tail passes. `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=0.045 -j 1` on the schematic then met function at tt, slow and fast, with errors of 0.082, 0.082 and 0.456 mV, and `signoff sim signoff/rosense.toml trim_dac --corner tt --samples 0 -j 1` passed its own 5 mV settling check of the common mode at clock 64. The tail's cause is still not found.
 
+
+- **Settling of the resized ota1 at slow.** In the run of `.ci/run` on a fresh clone of commit 498fdd4, the trim_dac bench (integrator1 alone on the schematic) refused its fit at slow on all four mismatch samples and at fast on sample 1, since the two d orders of some codes read 21 to 37 µV apart against its 20 µV bound. On sample 1 at slow, code −62 read −10563.2 µV with d high first at v1 = 15.9 mV and −10587.8 µV with d low first at v1 = 105.3 mV. The same bench met every figure at tt on all four samples, with steps of 173.3 to 179.8 µV and the orders within a few µV. A difference that follows d and the level of v1 is what the trim DAC notes (section Steps off at slow) traced to ota1 still settling the 1-bit DAC's step when phase 2 ends. The resized input pair puts several pF of gate capacitance on each summing node, which lowers the phase-2 feedback factor and with it the closed-loop bandwidth, most at slow. The extracted core, whose summing nodes carry another 0.6 pF of wiring, refused its fit at slow by up to 84 µV (doc/integrator1_layout.md). So the flicker budget and ota1's settling at slow are not yet met together. The plan's answer to that is ota1 chopped at fs/2, which needs one review before it is drawn, and we have not started it. The trim rows stand in signoff/pending with these figures.
