@@ -33,30 +33,36 @@ The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and 
 
 ## Results
 
-Every figure below comes from the schematic, in the run of `.ci/run` in a fresh clone (`signoff run signoff/rosense.toml`). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). Where a row has mismatch samples, the cell gives the range over its four. No figure comes from an extracted layout or from the model yet.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 498fdd4 (`signoff run signoff/rosense.toml` and `signoff run signoff/integrator1.toml`), from the schematic unless the view says extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). Where a row has mismatch samples, the cell gives the range over its four. No figure comes from the model yet. That run took 84 minutes on 8 cores (spec checks 749 s for integrator1 and 4,130 s for rosense) and ended SIGNOFF OPEN for integrator1 and SIGNOFF FAIL for rosense. The items that failed with no pending row at that commit were function_typ, function and vref_pattern, where three dc runs stopped, and trim_step, trim_monotonic and trim_range, whose runs at slow and on fast sample 1 were refused. They stand in signoff/pending now with the figures below, and no `.ci/run` has been made since, so a green run on a clean clone is not shown.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| ota1_pm (lower of both phase networks) | ≥ 60 deg | 85.0 | 71.6 | 78.6 | met |
-| ota1_gain | ≥ 50 dB at slow | 57.2 | 57.1 | 55.8 | met |
-| ota1_cm_pm | ≥ 45 deg | 91.2 | 92.2 | 90.8 | met |
-| ota2_pm | ≥ 60 deg | 71.0 | 70.6 | 69.9 | met |
-| ota2_cm_pm | ≥ 45 deg | 85.2 | 87.3 | 85.9 | met |
-| bias_startup | ≤ 10 µs | 0.12 | 0.18 | 0 | met |
-| function_typ, function (output minus input, −45 to +45 mV) | ≤ 2.5 mV | 0 to 0.19 | 0.004 to 0.20 | 0 to 0.40, +20 mV stops | met at tt and slow; not met at fast |
-| power | ≤ 600 µW | 155.2 | | | met |
-| offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | not met: the trim runs don't finish in their bench's time |
-| trim_step (integrator1 alone) | ≤ 200 µV | 175.4 to 179.4 | 181.7 to 286.2 | 177.0 to 188.0 | not met at slow, sample 1 |
-| trim_monotonic (integrator1 alone) | ≥ 0 | 166.0 to 169.1 | 63.1 to 160.2 | 159.5 to 167.6 | met |
-| trim_range (integrator1 alone) | ≥ 10 mV | 10.80 to 10.81 | 10.75 | 10.86 to 10.87 | met |
-| dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | not built: the model |
-| sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | not built: the decimator |
+| row | limit | tt | slow | fast | view | status |
+|---|---|---|---|---|---|---|
+| function_typ, function (output minus input, −45 to +45 mV) | ≤ 2.5 mV | 0.037 to 0.085, 0 and −20 mV stopped | 0.004 to 0.082 | 0.001 to 0.456, −20 mV stopped | schematic | met where measured; three runs stopped (signoff/pending) |
+| vref_pattern (own row) | ≤ 1 % | 0.032 to 0.040 | 0.009 to 0.093 | 0.028 to 0.084 | schematic | met where measured |
+| power | ≤ 600 µW | 264.4 | | | schematic | met |
+| offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | | no figure: the trim runs can't finish at this cost (signoff/pending) |
+| trim_step (integrator1 alone) | ≤ 200 µV | 173.3 to 179.8 | refused | 179.9 to 180.3 (samples 2, 3) | schematic | met at tt; refused at slow and on fast sample 1 (signoff/pending) |
+| trim_monotonic (integrator1 alone) | ≥ 0 | 165.5 to 169.7 | refused | 166.7 to 166.9 (samples 2, 3) | schematic | as trim_step |
+| trim_range (integrator1 alone) | ≥ 10 mV | 10.79 to 10.81 | refused | 10.84 to 10.86 (samples 2, 3) | schematic | as trim_step |
+| trim_step, integrator1 configuration | ≤ 200 µV | 190.4 | refused | 198.5 | extracted integrator1, schematic bias | met at tt and fast; refused at slow (signoff/pending) |
+| ota1_pm (lower of both phase networks) | ≥ 60 deg | 74.1 | 74.6 | 73.7 | schematic | met |
+| ota1_gain | ≥ 50 dB at slow | 63.9 | 63.8 | 59.9 | schematic | met |
+| ota1_cm_pm | ≥ 45 deg | 82.1 | 75.1 | 83.9 | schematic | met |
+| ota2_pm | ≥ 60 deg | 77.5 | 79.7 | 76.1 | schematic | met |
+| ota2_cm_pm | ≥ 45 deg | 84.8 | 86.3 | 84.7 | schematic | met |
+| bias_startup | ≤ 10 µs | 0.12 | 0.18 | 0 | schematic | met |
+| bias_startup_ramps (own row, 10 ns and 200 µs ramps) | ≤ 10 µs | 0.35, 3.88 | 0.37, 6.76 | 0.41, 0 | schematic | met |
+| clock_latest_edge (own row) | ≤ 40 ns | 16.5 | 27.7 | 12.2 | schematic | met |
+| ota1_flicker (own row) | ≤ 8 µV | 6.25 | 5.88 | 7.44 | schematic | met |
+| ota1_gain_swing (own row) | ≥ 56 dB at slow | | 63.4 | | schematic | met |
+| dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | | not built: the model |
+| sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | | not built: the decimator |
 
-The figures in the table above come from the CI run before the clock generator, step and gap-reset changes. After them, `signoff sim signoff/rosense.toml dc --corner tt,slow,fast --samples 0` on the schematic gave errors of 0 to 0.19 mV at tt, 0 to 0.20 mV at slow and 0 to 0.39 mV at fast, and the run at slow and −20 mV stopped on 'timestep too small' 19.4 ns after a falling clock edge (doc/modulator_notes.md). dc.vref_ua is now the same at every input, 1.494 µA at tt, 1.645 to 1.647 µA at slow and 1.364 to 1.366 µA at fast, and vref_pattern_pct is at most 0.27 %. The run of `.ci/run` on a fresh clone after these changes took 89 minutes on 8 cores (spec check 5,184 s) and ended SIGNOFF FAIL, since three rows without a pending entry gave no figure: the trim_dac run at fast on mismatch sample 4 stopped on 'timestep too small', which leaves trim_monotonic and trim_range unmeasured there, and the dc run at slow and −20 mV, which leaves vref_pattern unmeasured there. Those three now stand in signoff/pending. The next run of `.ci/run` on a fresh clone, with them listed, ended SIGNOFF OPEN with exit 0 after 81 minutes (4,883 s) on 8 cores. In that run power read 155.0 µW, clock_latest_edge 18.1 to 31.1 ns, cmfb_error 11.0 mV at slow, and trim_step 173.6 to 184.6 µV at tt and fast and 194.2 to 222.0 µV at slow. signoff/pending lists every row and part that is not met or not built, with its reason.
+dc.vref_ua is the same at every input, 1.441 µA at tt, 1.585 µA at slow and 1.309 µA at fast, and still about 13 % under 2 fs vref (Cr1 + C2r) (signoff/pending, vref_load). The drawn integrator1 passes the kit's DRC and signoff's match with the schematic, and carries 7.5 pF of wiring (doc/integrator1_layout.md). The blocks' short benches met every row at the four crossing corners (doc/crossings.md).
 
 ## Simulation cost
 
-Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges now all fall, and uses 2 ns between (doc/modulator_notes.md). The dc bench prints each run's CPU seconds and accepted time points per clock. In the fifteen dc runs above, seven side by side, a clock cost 2.31 to 2.42 CPU s on one thread, with about 555 time points, against 3.0 to 3.2 s and 850 points with the earlier 0.5 ns step everywhere. In CI, with every core busy, the same runs cost 2.78 to 3.10 CPU s a clock with the same points, so the CPU seconds of one run depend on how loaded the machine is, and the points a clock are the steadier measure. The locked rows need about 32,000 whole-modulator clocks and CI has 110 minutes on 8 cores, so a clock must cost under 1.5 s, and the cost stays open (signoff/pending, simulation_cost). At 2.3 s a trim run's longest chain of about 1,730 clocks takes about an hour, and twelve of them would take CI past its time, so the trim bench keeps a 10-minute limit.
+Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges all fall, and uses 2 ns between (doc/modulator_notes.md). Each run opens its window after 64 clocks of start-up. The dc bench prints each run's CPU seconds and accepted time points per clock. In the CI run above, with eight runs side by side, a clock cost 3.78 to 4.12 CPU s on one thread with 562 to 579 time points, against 2.8 to 3.1 s and about 555 points in the CI run before ota1 was resized. So a clock still costs more than twice the 1.5 s that the locked rows need to fit CI, and the cost stays open (signoff/pending, simulation_cost). The trim bench keeps a one-minute limit, since a trim run's longest chain of about 1,860 clocks would take about 90 minutes. The trim_dac bench runs integrator1 alone on ideal phases and costs about 8 CPU minutes a run on the schematic, and about 13 on the extracted core with its fingers merged (doc/trim_dac_notes.md, doc/integrator1_layout.md).
 
 ## Tools
 
