@@ -8,7 +8,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def mos(lines):
-    return [fingers.parse_mos(line) for line in lines if line[:1] in "xX" and line.split()[5] in fingers.MOS_MODELS]
+    return [fingers.parse_mos(line) for line in lines if fingers.is_mos(line)]
 
 
 def test_parallel_fingers_merge_with_each_diffusion_on_its_net():
