@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: typ corners trim test blocks ota1-offset crossings layout signoff clean
+.PHONY: typ corners trim test blocks ota1-offset crossings gds layout signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -47,9 +47,11 @@ crossings:
 test:
 	python3 -m pytest -q tests
 
-# Density is left to the macro's top level, as in signoff's own drc check.
-layout:
+gds:
 	$(PYTHON_EXE) layout/integrator1.py
+
+# Density is left to the macro's top level, as in signoff's own drc check.
+layout: gds
 	rm -rf build/layout/drc
 	$(PYTHON_EXE) $(DRC) --path=build/layout/integrator1.gds --topcell=integrator1 \
 		--run_dir=build/layout/drc --mp=1 --no_density

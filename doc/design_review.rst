@@ -48,7 +48,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - medium
      - A planted layout fault that removes one MSB unit sits on the trim_monotonic limit and passes about half the time.
      - Plant one MSB unit wired to bit 4's node instead, so the step from 31 to 32 is one unit negative on every sample.
-     - not built yet: the patch to layout/integrator1.py and its two [[fault]] entries stand in signoff/pending (fault_trim_unit_wiring)
+     - tests/faults/trim_unit_wiring.patch, which wires the corner unit of each half, one of the 32-unit bank's, to the 16-unit bank's line. It is a [[fault]] of signoff/integrator1.toml, rebuilt by `make gds`, that fails lvs, where signoff names the two banks' areas. It has no entry in signoff/rosense.toml that fails spec:trim_monotonic, since `signoff extract` refuses a layout that does not match its schematic, so signoff never simulates such a layout.
    * - 8
      - medium
      - The model can't follow the transistors at ±45 mV at slow if ota1's gain falls with its output swing, since v1 then holds 90 mV and leaks more than a small-signal gain predicts.
@@ -115,6 +115,5 @@ Findings covered later
 
 These findings bear on parts not built yet. Their rule is part of each part's description, and each part stands in signoff/pending.
 
-- Finding 6 (trim-DAC INL from layout) and finding 7 (the planted layout fault, one MSB unit wired to bit 4's node) land with the drawn integrator1.
 - Finding 8 (ota1's gain as a function of its output in the model), finding 11 (ota1's thermal noise folded over (π/2)·β·GBW) and finding 12 (ota1's flicker noise, fitted from .noise and added to the model as a seeded coloured sequence, never folded away) land with the real-number model and its dr bench.
 - Finding 10 (the schematic figure of offset_trimmed once integrator1 is drawn) lands with the layout, as a recorded `signoff sim --schematic` run.
