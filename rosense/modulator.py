@@ -14,7 +14,8 @@ ALLOWANCE = 64
 INPUT_COMMON_MODE = 0.05
 SOURCE_OHMS = 50
 EDGE = 1e-9
-LEVELS = ["integrator1.sp", "integrator2.sp", "rosense.sp"]
+# integrator1 is a listed cell with a layout, so it comes from $SIGNOFF_NETLIST.
+LEVELS = ["integrator2.sp", "rosense.sp"]
 PROBES = ["v(clk)", "v(bs)", "v(xdut.ib1)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vref)"]
 
 # One setting for every whole-modulator run. The kit's MOS model has no voltage

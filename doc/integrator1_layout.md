@@ -108,11 +108,30 @@ The extracted run took about 13 minutes beside three other runs. The range grows
 
 Cs, Cr1 and Ci1 were one large cmim each (63.2 µm and 40 µm square). They are now ten, four and ten units a side, which keeps Cs = Ci1 = 6.0 pF and makes Cr1/Cs exactly 0.40. `signoff sim signoff/rosense.toml ota1_ac --corner tt --samples 0 -j 1` on the changed schematic gave the figures of the OTA notes at tt unchanged (gain_db 57.2, pm_phase1_deg 84.6, pm_phase2_deg 93.0, cm_pm_phase1_deg 101.6, cm_pm_phase2_deg 91.3, idd_ua 126.1). benches/ota1_ac.sp still lumps the capacitors into single cmim, which differ from the arrays by 0.05 %, so it was not changed.
 
+## In the modulator's configuration
+
+signoff/rosense.toml lists integrator1 with the same layout key as signoff/integrator1.toml, so every bench there that holds integrator1 (dc, trim, power and trim_dac) runs the merged extracted netlist, and `signoff sim --schematic` runs the schematic. ota1 and trim_dac stay listed for their subcircuits only, since signoff refuses a schematic of integrator1 whose subcircuits are not listed. The schematic carries no wire loads of its own.
+
+`signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1` on the extracted integrator1, beside three other runs, gave these figures against the same row of the CI run of commit 498fdd4 on the schematic.
+
+| figure | schematic | extracted integrator1 |
+|---|---|---|
+| output_mv | 44.918 | 45.687 |
+| error_mv | 0.082 | 0.687 |
+| vref_pattern_pct | 0.032 | 0.648 |
+| vref_ua | 1.441 | 1.693 |
+| cpu_s_per_clock | 4.09 (in CI) | 3.79 |
+| points_per_clock | 562 to 579 (in CI) | 562 |
+
+The extracted core's wiring raises the output by 1.5 %, inside function's 2.5 mV, and adds 0.25 µA to the reference, since the DAC bottom plates and bank lines now carry their wiring. A clock costs no more than on the schematic. The reference pattern rises to 0.65 %, inside the row's 1 %, and the other inputs and corners have not been run outside CI.
+
+## The core alone
+
+signoff/integrator1.toml runs benches/integrator1_trim_dac.sp, which shares the schedule, phases, load and analysis of the modulator's trim_dac deck (benches/trim_dac_body.sp) and feeds the core's bias pins from ideal sources at the bias block's design values, a 10 µA sink on ota1's bias diode and vcmi and vcmo at a fifth and a half of the supply. The bench then holds integrator1 alone, and signoff judges its figures as extracted. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1` gave step_uv 190.35 µV, min_step_uv 159.88 µV, range_mv 11.35 mV and inl_uv 28.2 µV, with the two orders within 6.2 µV.
+
 ## Not done
 
-- signoff/rosense.toml has no layout key for integrator1 yet, so every bench there still runs the schematic, which has now lost its wire loads.
-- Only the trim_dac bench has run on the extracted netlist, at tt outside CI. ota1_ac and dc were not run on it.
-- The trim_dac bench also holds the bias block, which has no layout, so signoff judges its runs on the extracted integrator1 as schematic figures (the item trim_step/schematic) and leaves the extracted trim_step unmeasured. Driving ib1, vcmi and vcmo from ideal sources at each corner's bias levels, or drawing the bias block, would make the figure an extracted one.
-- The planted layout fault (one MSB trim unit wired to bit 4's node, design review, finding 7) is not written.
+- ota1_ac runs ota1's schematic. The bench opens ota1's differential loop between the summing nodes and the input pair's gates, and its common-mode loop between the core and the CMFB network, and the extracted core joins both inside its wiring, with no port to open them at.
+- The modulator's trim_dac and dc benches ran on the extracted core at tt only, outside CI.
 - No LEF, no density fill and no antenna check.
 - The floorplan keeps its single transistor row, so nearly half the cell, above ota1 and to the right of the capacitors, is empty. A second row, mirrored above the channel to the right of the capacitors, would take about a third off the area. Its risers would have to cross the channel on Metal4, clear of the capacitors' via stacks.
