@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: typ corners trim test blocks ota1-offset crossings layout signoff clean
+.PHONY: typ corners trim test blocks ota1-offset crossings layout sinc3 flow signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -57,6 +57,17 @@ layout:
 	python3 -m rosense.fingers build/extracted/magic/integrator1.spice build/extracted/integrator1_merged.spice
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON_EXE) layout/picture.py
+
+# DECIMATOR
+SINC3_DIR ?= build/sinc3
+
+sinc3:
+	mkdir -p $(SINC3_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $(SINC3_DIR)/sinc3_tb.vvp rtl/sinc3.sv rtl/sinc3_tb.sv
+	vvp -n $(SINC3_DIR)/sinc3_tb.vvp
+
+flow:
+	flow/run.sh
 
 signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
