@@ -63,7 +63,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - low
      - offset_trimmed loses its schematic figure once integrator1's layout key applies in the models configuration.
      - Keep a recorded `signoff sim --schematic` run of trim once the layout key is in signoff/rosense.toml.
-     - not done: signoff/rosense.toml still simulates integrator1's schematic, and no trim run finishes yet (signoff/pending, integrator1_layout and offset_trimmed)
+     - not done: signoff/rosense.toml now carries integrator1's layout key and runs its extracted netlist, but no trim run finishes yet, so there is no schematic figure to record (signoff/pending, integrator1_layout and offset_trimmed)
    * - 12
      - high
      - ota1's flicker noise lies in the band, since ota1 is neither chopped nor double-sampled, and a model with white noise alone would report a DR several dB high.
@@ -78,7 +78,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - medium
      - Measuring the trim DAC bit by bit misses the step at the sign change, where a fixed coupling from the toggled node adds +δ for positive codes and −δ for negative ones.
      - The trim_dac bench measures every complete code from −63 to +63 in the order 0, +1, −1, +2, −2 and so on, so the steps from −1 to 0 and from 0 to +1 enter step_uv and min_step_uv, and prints inl_uv against the line through codes 0 and +32. It runs integrator1 alone on ideal phases, 729 clocks in about 7 CPU minutes.
-     - trim_step and trim_monotonic on the schematic in signoff/rosense.toml, trim_step on the extracted core in signoff/integrator1.toml, tests/test_trim_dac.py
+     - trim_step and trim_monotonic in signoff/rosense.toml and trim_step in signoff/integrator1.toml, both on the extracted core, tests/test_trim_dac.py
    * - 15
      - high
      - The clock generator's starved delays set off internal edges in the middle of a phase (free1 58 ns after the falling clock edge at slow), which the step control can't see, so runs with a step longer than 0.5 ns stopped on 'timestep too small', and the 0.5 ns step cost 3.0 to 3.2 CPU s a clock.
@@ -116,4 +116,3 @@ Findings covered later
 These findings bear on parts not built yet. Their rule is part of each part's description, and each part stands in signoff/pending.
 
 - Finding 8 (ota1's gain as a function of its output in the model), finding 11 (ota1's thermal noise folded over (π/2)·β·GBW) and finding 12 (ota1's flicker noise, fitted from .noise and added to the model as a seeded coloured sequence, never folded away) land with the real-number model and its dr bench.
-- Finding 10 (the schematic figure of offset_trimmed once integrator1 is drawn) lands with the layout, as a recorded `signoff sim --schematic` run.

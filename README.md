@@ -27,7 +27,7 @@ Both DACs take their charge from one 0.1 V reference. A reference capacitor is c
 
 ## Layout
 
-The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and ota1, is drawn by layout/integrator1.py from the kit's PCells, and `make layout` builds it, runs the kit's DRC and extracts it (doc/integrator1_layout.md). CI rebuilds it from the script, and signoff/integrator1.toml judges its DRC, its match with the schematic and the trim DAC's step on its extracted netlist. The picture is generated from the GDS by layout/picture.py.
+The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and ota1, is drawn by layout/integrator1.py from the kit's PCells, and `make layout` builds it, runs the kit's DRC and extracts it (doc/integrator1_layout.md). CI rebuilds it from the script. signoff/integrator1.toml judges its DRC, its match with the schematic and the trim DAC's step on the extracted core alone, with its bias pins on ideal sources, and signoff/rosense.toml runs the extracted core in every whole-modulator bench and in trim_dac (doc/integrator1_layout.md). The picture is generated from the GDS by layout/picture.py.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
@@ -66,15 +66,15 @@ Every whole-modulator run holds its maximum step short only over the 40 ns after
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this machine. `signoff` judges the benches against the locked limits in signoff/rosense.limits.toml. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy, scipy, pytest and matplotlib, Icarus Verilog, Yosys, OpenROAD with its stock flow under FLOW_HOME (default /opt/orfs/flow), KLayout's Python module under PYTHON_EXE, and `signoff`, the sign-off command of this machine. `signoff` judges the benches against the locked limits in signoff/rosense.limits.toml. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending.
 
 ## Use
 
-The machine must already have ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and `signoff`. On a fresh clone, these two commands set up the Python packages, run the tests first and then the typical dc runs:
+The machine must already have ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), the tools above and `signoff`. On a fresh clone, these commands set up the Python packages, run the tests first, draw and extract integrator1, whose extracted netlist the dc runs simulate, and then run the typical dc runs:
 
 ```
 python3 -m pip install -r requirements.txt
-make test && make typ
+make test && make layout && make typ
 ```
 
 `make typ` runs the five dc inputs at tt side by side. Each run is 320 clocks after the supply ramp, 64 of start-up and 256 in the window, about 15 to 20 minutes at the 2.8 to 3.7 CPU s a clock measured so far, so with five free cores `make typ` takes about as long as one run. It writes the runs under build/typ and its printout to build/typ.log, and then says plainly whether function_typ is met. `signoff sim` also judges model_agreement on the dc runs, which waits for the model, so its own verdict there is not the one to read. A run that stops or prints no figure never reads as met, and `make typ` then exits non-zero.
@@ -88,10 +88,13 @@ make test && make typ
 | `make blocks` | the block benches at tt, slow and fast |
 | `make ota1-offset` | ota1's offset and its change from 27 to 0 and 100 C over 30 mismatch samples |
 | `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts it with `signoff extract`, merges each device's fingers (rosense/fingers.py) for the extracted runs, checks the match, and redraws doc/integrator1_layout.png |
+| `make gds` | only writes build/layout/integrator1.gds from the layout script |
+| `make sinc3` | the decimator's self-checking bench and reset test in Icarus (doc/sinc3_notes.md) |
+| `make flow` | sinc3 through the stock OpenROAD flow at slow and fast with a 5 % derate, printing worst_slack_ns and route_violations |
 | `make crossings` | the blocks' short benches once at the four crossing corners of crossings/rosense_crossings.toml, outside CI (doc/crossings.md) |
 | `make signoff` | `signoff run` on every configuration, stopping at the first that fails |
 
-CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, runs `make test` and `make layout`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
+CI runs `.ci/run`, which installs make and patch from apt where they are missing and the Python packages of requirements.txt with pip, checks that the other tools are present, runs `make test` and `make layout`, prints signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
 ## Repository
 
@@ -103,5 +106,7 @@ CI runs `.ci/run`, which installs make and patch from apt where they are missing
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the modulator (rosense.toml) and of the drawn core (integrator1.toml), and the pending list |
 | layout/ | the integrator1 layout script and its picture |
+| rtl/ | the sinc3 decimator and its testbench |
+| flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | doc/ | design review table and design notes |
