@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: typ corners trim test blocks ota1-offset crossings gds layout sinc3 flow signoff clean
+.PHONY: typ corners trim test blocks ota1-offset crossings gds layout sinc3 flow datasheet signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -70,6 +70,12 @@ sinc3:
 
 flow:
 	flow/run.sh
+
+# RUN is the build folder of a whole `signoff run` of both configurations, and
+# LABEL names that run; without RUN the datasheet is written from runs/ as it is.
+datasheet:
+	$(if $(RUN),python3 -m rosense.datasheet record $(RUN) runs "$(LABEL)")
+	python3 -m rosense.datasheet render runs doc/datasheet.md
 
 signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done

@@ -219,5 +219,8 @@ else
   echo "Error: ota1_ac found no crossover, no margin or a wrong operating point"
   print found op1.bias_ok op1.vout_cm
 end
+
+* CURVES FOR THE DATASHEET
+wrdata loop_gain.txt magnitude1 lead1 magnitude2 lead2
 .endc
 .end

@@ -91,6 +91,7 @@ make test && make layout && make typ
 | `make gds` | only writes build/layout/integrator1.gds from the layout script |
 | `make sinc3` | the decimator's self-checking bench and reset test in Icarus (doc/sinc3_notes.md) |
 | `make flow` | sinc3 through the stock OpenROAD flow at slow and fast with a 5 % derate, printing worst_slack_ns and route_violations |
+| `make datasheet` | writes doc/datasheet.md and its curves from the runs recorded under runs/; with RUN=build/signoff LABEL="..." it first records that run's figures there |
 | `make crossings` | the blocks' short benches once at the four crossing corners of crossings/rosense_crossings.toml, outside CI (doc/crossings.md) |
 | `make signoff` | `signoff run` on every configuration, stopping at the first that fails |
 
@@ -109,4 +110,5 @@ CI runs `.ci/run`, which installs make and patch from apt where they are missing
 | rtl/ | the sinc3 decimator and its testbench |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
-| doc/ | design review table and design notes |
+| runs/ | the figures of a recorded whole `signoff run`, written by rosense/datasheet.py |
+| doc/ | the datasheet, the design review table and design notes |
