@@ -62,16 +62,19 @@ xswitched_p topp bottom cap_cmim w=20u l=20u $ 600 fF
 xswitched_n topn bottom cap_cmim w=20u l=20u
 * A lone PMOS with its gate at vss is subthreshold below mid-supply at slow,
 * where the low output sits, so every switch is a transmission gate.
-xout_pn topp p1 outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 54 kohm at most with its PMOS at slow, 32 ns on 600 fF
-xout_pp topp p1_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xout_nn topn p1 outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xout_np topn p1_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcontrol_n bottom p1 control vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcontrol_p bottom p1_b control vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtarget_pn topp p2 vcmo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtarget_pp topp p2_b vcmo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtarget_nn topn p2 vcmo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtarget_np topn p2_b vcmo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreference_n bottom p2 reference vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreference_p bottom p2_b reference vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* In phase 1 the outputs must charge the switched capacitors to v1 through these
+* gates, and at 1 um the charge still flowed at the trim bench's strobe at slow,
+* so the gates are four times that.
+xout_pn topp p1 outp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a quarter of the 54 kohm of a 1 um gate at slow, 8 ns on 600 fF
+xout_pp topp p1_b outp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xout_nn topn p1 outn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout_np topn p1_b outn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcontrol_n bottom p1 control vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcontrol_p bottom p1_b control vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtarget_pn topp p2 vcmo vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtarget_pp topp p2_b vcmo vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtarget_nn topn p2 vcmo vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtarget_np topn p2_b vcmo vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xreference_n bottom p2 reference vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreference_p bottom p2_b reference vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends ota1_cmfb
