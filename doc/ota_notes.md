@@ -236,7 +236,7 @@ The figures below come from `signoff sim signoff/rosense.toml BENCH --corner C -
 | slow, sample 1 | 2.97 | 174.00 | 166.72 | 10.743 | 13.69 | 1.4496 |
 | slow, sample 2 | 2.21 | 175.65 | 166.75 | 10.746 | 8.89 | 1.4494 |
 | slow, sample 3, same deck with seed 3 | 3.21 | 178.26 | 167.86 | 10.763 | 16.38 | 1.4510 |
-| slow, sample 4, same deck with seed 4 | SAMPLE4 | | | | | |
+| slow, sample 4, same deck with seed 4 | 2.26 | 172.66 | 164.21 | 10.747 | 5.96 | 1.4501 |
 | fast, sample 1 | fit refused: code −57 read −9798.7 µV with d high first at v1 = 95.9 mV and −9820.0 µV with d low first at v1 = 23.9 mV, 21.3 µV apart, and one other code over 20 µV | | | | | |
 | fast, sample 2 | 9.73 | 178.49 | 166.58 | 10.847 | 17.95 | 1.4488 |
 
