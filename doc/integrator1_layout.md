@@ -2,7 +2,7 @@
 
 ## Design
 
-The first integrator is drawn by one klayout.db script, layout/integrator1.py, from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ptap1 and ntap1), placed one at a time. The script reads the devices, their sizes and their nets from circuits/integrator1.sp, circuits/ota1.sp and circuits/trim_dac.sp, so the drawing can't disagree with the schematic on a size or a connection. It stops on any device whose model it has no drawing for. The cell is 1,746 × 240 µm (418,894 µm²), set by the transistor row that ota1's resized devices need.
+The first integrator is drawn by one klayout.db script, layout/integrator1.py, from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ptap1 and ntap1), placed one at a time. The script reads the devices, their sizes and their nets from circuits/integrator1.sp, circuits/ota1.sp and circuits/trim_dac.sp, so the drawing can't disagree with the schematic on a size or a connection. It stops on any device whose model it has no drawing for. The cell is 1,594 × 240 µm (382,516 µm²), set by the transistor row that ota1's resized devices need.
 
 ![integrator1 layout](integrator1_layout.png)
 
