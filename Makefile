@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: typ corners trim test blocks ota1-offset crossings gds layout sinc3 flow signoff clean
+.PHONY: typ corners trim test model blocks ota1-offset crossings gds layout sinc3 flow signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -59,6 +59,14 @@ layout: gds
 	python3 -m rosense.fingers build/extracted/magic/integrator1.spice build/extracted/integrator1_merged.spice
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON_EXE) layout/picture.py
+
+# MODEL
+# The dr bench at tt makes the model's parameters from its own block runs, and
+# the plots run the model with them.
+model:
+	rm -rf build/model
+	status=0; $(SIM) dr --corner tt --samples 0 --out build/model || status=$$?; \
+	python3 -m rosense.model_plots build/model/spec/dr/tt build/model/plots doc && exit $$status
 
 # DECIMATOR
 SINC3_DIR ?= build/sinc3

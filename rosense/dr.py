@@ -147,7 +147,7 @@ def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
     capacitors = {name: capacitance[name] for name in ("cs", "cr1", "ci1", "c2s", "c2r", "ci2")}
     capacitors["other"] = other
     crossover = (1e6 * ac["crossover_phase1_mhz"], 1e6 * ac["crossover_phase2_mhz"])
-    values = model.parameters(capacitors, noise_printed["referral_factor"], crossover, white, flicker,
+    values = model.parameters(capacitors, crossover, white, flicker,
                               offset, temp, vref)
     return values, table_start, table, capacitors, ac, white, flicker
 

@@ -53,9 +53,9 @@ def gain_table(output: np.ndarray, held: np.ndarray) -> tuple[float, float, np.n
     return offset, float(grid[0]), table
 
 
-def parameters(capacitors: dict[str, float], referral: float, crossover_hz: tuple[float, float], white: float,
+def parameters(capacitors: dict[str, float], crossover_hz: tuple[float, float], white: float,
                flicker: float, offset: float, temp_c: float, vref: float) -> dict[str, float]:
-    """The model's parameters from the capacitors (F), the bench's referral factor, ota1's loop
+    """The model's parameters from the capacitors (F), ota1's loop
     crossovers in phase 1 and phase 2 (Hz, each beta GBW), its white density (V^2/Hz) and 1/f
     coefficient (V^2) at its input, its offset (V), the temperature and the reference."""
     for name in ("cs", "cr1", "ci1", "c2s", "c2r", "ci2", "other"):
