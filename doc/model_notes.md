@@ -1,0 +1,92 @@
+# Real-number model notes
+
+## Design
+
+The model (model/rosense_model.sv) is a real-number SystemVerilog description of the modulator that takes one step a clock and writes its bitstream to a file. It runs in Icarus Verilog (`iverilog -g2012`). Every figure that it uses comes from a parameter file that the dr bench writes from its own block simulations at the corner under test, and the stimulus comes in through plusargs. Each noise source has its own fixed seed.
+
+Each clock n follows the phases of the circuit. vin is the differential input, y the previous decision (±1), v1 and v2 the differential integrator outputs.
+
+| phase | equation |
+|---|---|
+| 1 | Cs samples vin plus the kT/C noise n_kTC. integrator2 samples v1s = v1 (1 − ε1) |
+| 2 | ota1's input carries e = offset + n_white + n_1/f. The transferred step is d = a1 (vin + n_kTC − FS y − (Ctop/Cs) e)(1 − ε2) |
+| 2 | v1' + h(v1')(1 + Ctop/Ci1) = v1 + h(v1) + d, solved by four fixed-point steps |
+| 2 | v2' = v2 + a2 v1s − b2 y |
+| gap | y = sign(v2' + comparator offset) |
+
+Here a1 = Cs/Ci1, FS = 2 vref Cr1/Cs, a2 = C2s/Ci2 and b2 = 2 vref C2r/Ci2. Ctop is the capacitance whose top plate switches between vcmi and the summing node (Cs, Cr1, the trim units, wiring and switch junctions). h(v) is the input difference that ota1 needs to hold the differential output v, with its offset removed, so its finite gain as a function of output enters through h (design review, finding 8). The second equation follows from charge conservation on the summing node with the summing-node voltage at h. ota2 is ideal in this first cut.
+
+The noise sources are these.
+
+- kT/C, a sample a clock at the input with variance 4kT(Cs + Cr1)/Cs² at the corner's temperature.
+- ota1's white noise, a sample a clock at its input with variance S_w (π/2) β GBW, where S_w is the white part of the .noise fit and β GBW is the phase-2 loop crossover (design review, finding 11).
+- ota1's 1/f noise, a seeded coloured sequence with the fitted coefficient K (S = K/f at ota1's input). It is the sum of 18 first-order sections whose poles are spaced evenly in log frequency from 1 Hz to 300 kHz. With a pole ratio r, each section carries a variance of K ln r, which sums to K/f between the poles. It is never folded into the white part (design review, finding 12).
+
+## Parameters and their sources
+
+The dr bench (rosense/dr.py) runs these simulations at the corner through the corner's header and cells, two at a time, and writes the parameter file.
+
+| parameter | source |
+|---|---|
+| Cs, Cr1, Ci1 | cap_cmim of integrator1 in the simulated netlist (extracted when the layout exists), by the nets they join, each group measured at 1 MHz in ngspice at the corner |
+| C2s, C2r, Ci2 | the same from circuits/integrator2.sp |
+| Ctop − Cs − Cr1 | the ota1_noise bench's referral factor times its lumped Cs, less its lumped Cs and Cr1 |
+| h(v), offset | the open-loop DC sweep of benches/ota1_swing.sp, on a 1 mV grid of output over the part where the output rises with the input, at most ±0.5 V |
+| ε1, ε2 | exp(−2π f_c t) with the loop crossovers f_c of benches/ota1_ac.sp in phase 1 and phase 2, and t = 140 ns, the architecture's shortest phase at slow |
+| S_w, K | the white and 1/f parts of the fit of benches/ota1_noise.sp (rosense/noise.py) at ota1's input |
+| temperature, vref | the corner |
+
+## Dynamic range
+
+The bench runs the model for 16 + 4,096 outputs plus the sinc3 taps, with a 50 mV sine in bin 85 (996.1 Hz) and a −60 dBFS tone in bin 263 (3,082 Hz). The bits are weighted with the sinc3 taps of rosense/sinc3.py and decimated by 64. rosense/spectrum.py removes the mean, applies a Hann window and takes the one-sided power of each bin. dr_db is the signal's power (its bin and one on each side) against the noise from bin 1 (11.7 Hz) to bin 2,048 (24 kHz), leaving out the signal and tone bins with one bin of leakage each, and scaled up for the bins left out. Harmonics stay in the noise. A tone that reads more than 1 dB off −60 dBFS fails the run. A run takes about 75 CPU seconds, most of it in Icarus.
+
+`signoff sim signoff/rosense.toml dr --corner C --samples 0 -j 1 --out build/dr_C`, with integrator1 extracted and ota1 on its schematic, gave the following.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Cs (pF) | 6.002 | 6.598 | 5.406 |
+| Ctop/Cs | 1.470 | 1.470 | 1.470 |
+| crossover, phase 1 and phase 2 (MHz) | 14.58, 9.04 | 17.64, 9.29 | 11.98, 7.66 |
+| ota1 white noise at its input (nV/√Hz) | 9.76 | 8.79 | 12.66 |
+| 1/f corner (Hz) | 24,835 | 27,104 | 20,925 |
+| kT/C a sample (µV) | 62.2 | 56.6 | 73.1 |
+| ota1 white a sample (µV) | 36.8 | 33.6 | 43.9 |
+| −60 dBFS tone (dBFS) | −60.09 | −60.10 | −60.08 |
+| in-band noise (µV) | 11.29 | 10.87 | 12.84 |
+| dr_db | 69.88 | 70.21 | 68.75 |
+
+The dr row (at least 66 dB) is met at every corner, and the dr_stretch row (72 dB) is missed at every corner. The offset from the sweep reads 0 µV, since the schematic has no mismatch.
+
+A scratch run at tt with the same parameters and one source at a time gave the in-band noise below. Each figure is quantization plus the named source.
+
+| sources | noise (µV) | dr_db |
+|---|---|---|
+| quantization alone | 5.95 | 75.44 |
+| and kT/C | 8.06 | 72.81 |
+| and ota1 white | 7.63 | 73.28 |
+| and ota1 1/f | 8.49 | 72.36 |
+| all | 11.29 | 69.88 |
+
+kT/C and ota1's white noise read below the architecture's budget lines (7.8 and 8 µV), since those lines take the whole white power below fs/2 divided by the oversampling ratio, while the sinc3 filter droops by up to 11.8 dB toward 24 kHz. The 1/f share, about 6.1 µV, agrees with the 6.25 µV of the ota1_flicker figure.
+
+## Figures
+
+`make model` runs the dr bench at tt into build/model and then `python3 -m rosense.model_plots build/model/spec/dr/tt build/model/plots doc`, which runs the model with that run's parameters. Both figures come from the model.
+
+- doc/model_spectrum.png: a 5 kHz (bin 427) sine at −30 dBFS, 4,096 sinc3 outputs with a Hann window.
+- doc/model_snr.png: the SNR from 11.7 Hz to 24 kHz against the level of the same sine, from −80 to 0 dBFS.
+
+The spectrum's peak bin reads −31.8 dBFS, since a Hann window leaves two thirds of a bin-centred tone's power in its centre bin. The rise of the floor below about 1 kHz is ota1's 1/f noise. The SNR from the same run follows the level to within 0.3 dB from −70 to −10 dBFS, and so the noise floor does not depend on the level there.
+
+| level (dBFS) | −80 | −70 | −60 | −50 | −40 | −30 | −20 | −10 | −6 | −3 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SNR (dB) | −9.22 | 0.53 | 9.94 | 20.00 | 29.78 | 40.02 | 50.10 | 60.04 | 63.93 | 66.95 | 69.29 |
+
+At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine of the dr bench, since its harmonics that fall in band stay in the noise.
+
+## Not done
+
+- model_agreement (dc.model_diff_uv) is not built, so the dc bench does not yet run the model.
+- The planted sampling-capacitor slip (Cs at a tenth of its area in the schematic and the layout) is not written.
+- ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
+- The sinc3 bench still drives its streams from its own ideal loop, not from the model.
