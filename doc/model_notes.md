@@ -82,7 +82,7 @@ The spectrum's peak bin reads −31.8 dBFS, since a Hann window leaves two third
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | SNR (dB) | −9.22 | 0.53 | 9.94 | 20.00 | 29.78 | 40.02 | 50.10 | 60.04 | 63.93 | 66.95 | 69.29 |
 
-At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine of the dr bench, since its harmonics that fall in band stay in the noise.
+At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine with its tone in the dr bench. We have not traced the difference, which may be distortion or the seed.
 
 ## Not done
 
