@@ -27,6 +27,12 @@ MAXIMUM_STEP = "2n"
 WINDOW_LEAD = 2e-9
 WINDOW_SPAN = 40e-9
 WINDOW_HZ = 102e6
+# The comparator decides in the gap after each rising clock edge, and a step of
+# more than about 0.1 ns across its tail's turn-on can send the StrongARM's nodes
+# volts past the rails in the first Newton iterate (doc/modulator_notes.md).
+DECISION_START = 3e-9
+DECISION_SPAN = 12e-9
+DECISION_HZ = 600e6
 
 # settling tolerances per clock over the last 16 clocks before a window
 TOLERANCE = {"bias": 2e-3, "cm1": 10e-3, "cm2": 10e-3}
@@ -63,6 +69,13 @@ def step_window() -> list[str]:
     for name, wave in (("sine", "sin"), ("cosine", "cos")):
         lines.append(f"bwindow_{name} window_{name} 0 v = {envelope} * {wave}({2 * 3.141592653589793 * WINDOW_HZ:.9e} * time)")
         lines.append(f"cwindow_{name} window_{name} 0 1p")
+    # DECISION WINDOW
+    since = f"(time - {RAMP + DECISION_START:.6e})"
+    phase = f"({since} - floor({since} / {PERIOD:.6e}) * {PERIOD:.6e})"
+    envelope = f"max(0, min(1, min({phase} / 1e-9, ({DECISION_SPAN:.6e} - {phase}) / 1e-9)))"
+    for name, wave in (("sine", "sin"), ("cosine", "cos")):
+        lines.append(f"bdecision_{name} decision_{name} 0 v = {envelope} * {wave}({2 * 3.141592653589793 * DECISION_HZ:.9e} * time)")
+        lines.append(f"cdecision_{name} decision_{name} 0 1p")
     return lines
 
 
