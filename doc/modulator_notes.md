@@ -230,4 +230,36 @@ In the run of `.ci/run` on a fresh clone of commit 498fdd4, the first with ota1 
 | tt, −20 mV | 78.50 µs | 235 | about 6 ns |
 | fast, −20 mV | 56.37 µs | 167 | about 6 ns |
 
-All three stopped inside the step window, where phase 2 has just ended, the 1-bit DAC's bottom plates return to vss and the gap opens for the comparator. The other twelve runs reached the end of their window and met function and vref_pattern, and the same circuit had met function at +45 mV at tt, slow and fast in runs of `signoff sim signoff/rosense.toml dc --at vin=0.045` before CI. We have not yet looked at these three stops node by node, so their cause is not known, and function_typ, function and vref_pattern stand in signoff/pending for the inputs where they have no figure.
+All three stopped inside the step window, where phase 2 has just ended, the 1-bit DAC's bottom plates return to vss and the gap opens for the comparator. The other twelve runs reached the end of their window and met function and vref_pattern, and the same circuit had met function at +45 mV at tt, slow and fast in runs of `signoff sim signoff/rosense.toml dc --at vin=0.045` before CI. Function_typ, function and vref_pattern stand in signoff/pending for the inputs where they have no figure.
+
+### Cause
+
+`signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0 -j 1` on the schematic stops as in CI, at 27.7228 µs after 47,666 time points and 308.5 CPU s. We ran a scratch copy of its deck that saves every node, and with it a small preloaded library that wraps the evaluation function of the kit's PSP model and prints, for every Newton iteration after 27.720 µs, the terminal voltages of the transistors that are past the rails and of those whose terminals moved most since the iteration before. The scratch run stops at the same time point.
+
+At the last accepted point, 6.65 ns after the rising clock edge of clock 79, gap stands at 0.81 V and the comparator is regenerating on a large input, v2 at −96 mV. Its tail node has fallen from 0.38 V to 0.03 V within one step, the input pair's drains left and right are at 0.75 V and 0.39 V, and set_b and reset_b have left the supply, at 1.03 V and 0.87 V. The next step is 0.13 ns long. Its first Newton iterate puts reset_b at 0.27 V, and its second puts set_b at 4,043 V, reset_b at −2,295 V, d_b at 644 V and d at 50 V. From there the DAC phases, the gap switches and every switch that they drive leave the rails, the next iterates reach NaN, and every retry fails down to the minimum step, as Known traps, section 'Why whole-modulator runs stop on timestep too small', describes. ngspice then names clk, the first node in its list that no source sets.
+
+The same deck with its stop time set to 27.7229 µs, which changes only the last few steps, passes the same decision. Even there the first iterate of the step across the tail's turn-on puts the tail at −0.53 V and left at +2.53 V before the iteration comes back. So every decision of the StrongARM sends its small internal nodes past the rails in the first iterate of the step that crosses it, and whether the iteration comes back depends on the exact step. The resized ota1 and the wider gates of integrator2 do not take part in the failure. They change v2 and the step sequence, and with them which decisions fall on an unlucky step.
+
+### The comparator alone
+
+We built a scratch deck of the comparator alone to count such stops. It carries the gates of the DAC-phase transmission gates and the bs buffer on d and d_b, as in circuits/rosense.sp, and its inputs come through 12 kΩ onto 150 fF, as on the comparator bench. Its clock is shaped like gap by a behavioural source with tanh edges, so that, like gap, it sets no breakpoint. It decides every 40 ns on a differential input drawn at random between 1 and 158 mV, alternating in sign, with the whole-modulator options (gear, reltol 3e-4, abstol 1e-10, vntol 1e-5). All runs are at tt unless the table says otherwise, and seed is the seed of the input sequence.
+
+| comparator | clock | maximum step | seed | result | points a clock |
+|---|---|---|---|---|---|
+| as landed | pulse source, which sets breakpoints at its edges | 0.5, 1 and 2 ns | 1 | 400 clocks | 74 to 132 |
+| as landed | like gap | 0.5 ns | 1 | stops at clock 305 | 121 |
+| 40 fF on d and d_b | like gap | 0.5 ns | 1 | stops at clock 471 | |
+| 20 fF on set_b and reset_b | like gap | 0.5 ns | 1 | stops at clock 119 | |
+| 10 fF on left and right | like gap | 0.5 ns | 1 | stops at clock 6 | |
+| 20 fF of wire capacitance on tail | like gap | 0.5 ns | 1 | 1,500 clocks | 124 |
+| 20 fF cmim on tail | like gap | 0.5 ns | 2 | stops at clock 151 | |
+| 20 fF cmim on tail, fast | like gap | 0.5 ns | 1 | stops at clock 42 | |
+| as landed | like gap | 0.1 ns | 1 | 1,500 clocks | 425 |
+| as landed | like gap | 0.05 ns | 1 | 1,500 clocks | 828 |
+
+So the stop comes from the step that carries the tail's turn-on and the regeneration, and it needs no other block. Capacitance on the StrongARM's nodes or on d and d_b only moves it, and 20 fF on the tail finished one sequence and stopped on the next. A step of 0.1 ns across the decision avoided it in 1,500 decisions.
+
+### Step window over the decision
+
+rosense/modulator.py now adds a second pair of unconnected capacitors, driven by sines of 600 MHz in quadrature from 3 ns to 15 ns after each rising clock edge, where gap opens and the comparator decides at every corner. We chose the frequency by scaling from the 102 MHz window, which holds the step under 0.57 ns, and we have not measured the step that it holds on the capacitors alone.
+
