@@ -89,6 +89,7 @@ make test && make layout && make typ
 | `make ota1-offset` | ota1's offset and its change from 27 to 0 and 100 C over 30 mismatch samples |
 | `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts it with `signoff extract`, merges each device's fingers (rosense/fingers.py) for the extracted runs, checks the match, and redraws doc/integrator1_layout.png |
 | `make gds` | only writes build/layout/integrator1.gds from the layout script |
+| `make model` | the dr bench at tt (block runs, then the real-number model in Icarus), and the model's 5 kHz spectrum and SNR against level as doc/model_spectrum.png and doc/model_snr.png (doc/model_notes.md); needs `make layout` first |
 | `make sinc3` | the decimator's self-checking bench and reset test in Icarus (doc/sinc3_notes.md) |
 | `make flow` | sinc3 through the stock OpenROAD flow at slow and fast with a 5 % derate, printing worst_slack_ns and route_violations |
 | `make datasheet` | writes doc/datasheet.md and its curves from the runs recorded under runs/; with RUN=build/signoff LABEL="..." it first records that run's figures there |
@@ -107,6 +108,7 @@ CI runs `.ci/run`, which installs make and patch from apt where they are missing
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the modulator (rosense.toml) and of the drawn core (integrator1.toml), and the pending list |
 | layout/ | the integrator1 layout script and its picture |
+| model/ | the real-number model of the modulator |
 | rtl/ | the sinc3 decimator and its testbench |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
