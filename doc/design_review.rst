@@ -53,7 +53,7 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - medium
      - The model can't follow the transistors at ±45 mV at slow if ota1's gain falls with its output swing, since v1 then holds 90 mV and leaks more than a small-signal gain predicts.
      - ota1 holds 56 dB over ±120 mV per side at slow, and the model will take its gain as a function of output from a DC sweep.
-     - the ota1_gain_swing row (ota1_swing bench, smallest gain over ±120 mV per side, 63.4 dB at slow on the schematic); the model's part waits for the model (signoff/pending, model and model_agreement)
+     - the ota1_gain_swing row (ota1_swing bench, smallest gain over ±120 mV per side, 63.4 dB at slow on the schematic); the model takes ota1's gain as a function of its output from that sweep, as the input h(v) that ota1 needs to hold each output (doc/model_notes.md); model_agreement, which compares it with the transistors, is not built (signoff/pending)
    * - 9
      - low
      - A reference load that depends on the bitstream. A DAC bottom plate that ends phase 2 at vref draws nothing in the next cycle, so the reference current changes with the input.
@@ -64,11 +64,16 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - offset_trimmed loses its schematic figure once integrator1's layout key applies in the models configuration.
      - Keep a recorded `signoff sim --schematic` run of trim once the layout key is in signoff/rosense.toml.
      - not done: signoff/rosense.toml now carries integrator1's layout key and runs its extracted netlist, but no trim run finishes yet, so there is no schematic figure to record (signoff/pending, integrator1_layout and offset_trimmed)
+   * - 11
+     - medium
+     - ota1's thermal noise is sampled on the capacitors over its closed-loop bandwidth, so a model that adds it at its density over the signal band alone reports it far too low.
+     - The model adds a sample a clock at ota1's input with variance S_w·(π/2)·β·GBW, with S_w from the .noise fit and β·GBW from the phase-2 loop crossover of ota1_ac.
+     - the dr bench at every corner (doc/model_notes.md), tests/test_model.py
    * - 12
      - high
      - ota1's flicker noise lies in the band, since ota1 is neither chopped nor double-sampled, and a model with white noise alone would report a DR several dB high.
      - The ota1_noise bench fits a white, a 1/f and a 1/f² part to .noise in the phase-2 network and prints the 1/f integral from 11.7 Hz to 24 kHz at the modulator input. ota1 was resized to meet 8 µV: an input pair of 1152/1 µm a side, 120/8 µm sinks and 32/4 µm sources, since the landed sources gave 42 % of the 1/f power. The rppd resistors were checked to make their thermal noise in .noise.
-     - the ota1_flicker row at every corner (6.25, 5.88 and 7.44 µV at tt, slow and fast on the schematic, against 21.1 to 24.4 µV before), tests/test_noise.py; the model's coloured sequence waits for the model (signoff/pending, dr)
+     - the ota1_flicker row at every corner (6.25, 5.88 and 7.44 µV at tt, slow and fast on the schematic, against 21.1 to 24.4 µV before), tests/test_noise.py; in the model the fitted 1/f part is a seeded sum of 18 first-order sections from 1 Hz to 300 kHz, never folded, and gives about 6.1 µV of the 11.29 µV in-band noise at tt (dr row, 69.88, 70.21 and 68.75 dB at tt, slow and fast, model with the extracted integrator1)
    * - 13
      - medium
      - error_mv as a signed difference with only an upper limit. With bs stuck at 0 every error is negative and both function rows pass with a dead modulator.
@@ -109,10 +114,3 @@ The table keeps the failing case, its severity, the fix, and the test or run tha
      - The comparator bench loaded each input with 1 pF, about seven times v2's own capacitance, so it showed a seventh of the kickback.
      - The bench loads each input with v2's estimated 0.15 pF behind ota2's 12 kΩ output resistance in the gap and prints the kickback at v2: 7 to 16 mV common mode and about 2.4 mV differential, with no failed decision at any corner.
      - comparator bench at tt, slow and fast
-
-Findings covered later
-----------------------
-
-These findings bear on parts not built yet. Their rule is part of each part's description, and each part stands in signoff/pending.
-
-- Finding 8 (ota1's gain as a function of its output in the model), finding 11 (ota1's thermal noise folded over (π/2)·β·GBW) and finding 12 (ota1's flicker noise, fitted from .noise and added to the model as a seeded coloured sequence, never folded away) land with the real-number model and its dr bench.
