@@ -265,3 +265,15 @@ rosense/modulator.py now adds a second pair of unconnected capacitors, driven by
 
 
 With it, `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=-0.02 -j 1` on the schematic finishes and reads −19.964 mV, an error of 0.036 mV, with vref_pattern_pct of 0.073 %, at 673.4 points and 4.85 CPU s a clock, side by side with five other simulations. The runs of CI took 576 to 579 points a clock at tt, so the window adds about 95 points a clock, and the cost stays open. The run at tt and 0 mV passed its former stop at 27.72 µs, and the run at fast and −20 mV and the other points were not rerun.
+
+## The extracted integrator1 at fast
+
+Since signoff/rosense.toml carries integrator1's layout key, every dc run simulates the extracted core with its fingers merged. `signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=X -j 1` gave these runs before the decision window above.
+
+| corner and input | result | error_mv | vref_pattern_pct | CPU s a clock |
+|---|---|---|---|---|
+| tt, +45 mV | met | 0.687 | 0.648 | 3.79 |
+| slow, −45 mV | met | 0.497 | 0.134 | 5.03, beside six other runs |
+| fast, +45 mV | refused by the settling check | | | |
+
+At fast the first integrator's common mode, sampled at each clock, moves 10 mV over the 16 clocks before the window against the 10 mV tolerance. Read clock by clock it does not drift. It alternates by about 5 mV about 0.66 V from clock 40 to the end of the run, so the extracted core carries a common-mode ripple that the schematic did not show at this point. ota1's CMFB switches widened from 1/2 µm to 4/8 µm (doc/ota_notes.md) gave the same refusal. We have not found the cause, and function and vref_pattern stand in signoff/pending at fast.
