@@ -127,7 +127,7 @@ The extracted core's wiring raises the output by 1.5 %, inside function's 2.5 mV
 
 ## The core alone
 
-signoff/integrator1.toml runs benches/integrator1_trim_dac.sp, which shares the schedule, phases, load and analysis of the modulator's trim_dac deck (benches/trim_dac_body.sp) and feeds the core's bias pins from ideal sources at the bias block's design values, a 10 µA sink on ota1's bias diode and vcmi and vcmo at a fifth and a half of the supply. The bench then holds integrator1 alone, and signoff judges its figures as extracted. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1` gave step_uv 190.35 µV, min_step_uv 159.88 µV, range_mv 11.35 mV and inl_uv 28.2 µV, with the two orders within 6.2 µV.
+signoff/integrator1.toml runs benches/integrator1_trim_dac.sp, which shares the schedule, phases, load and analysis of the modulator's trim_dac deck (benches/trim_dac_body.sp) and feeds the core's bias pins from ideal sources at the bias block's design values, a 10 µA sink on ota1's bias diode and vcmi and vcmo at a fifth and a half of the supply. The bench then holds integrator1 alone, and signoff judges its figures as extracted. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1` gave step_uv 190.35 µV, min_step_uv 159.88 µV, range_mv 11.35 mV and inl_uv 28.2 µV, with the two orders within 6.2 µV. With ota1's CMFB switches widened to 4/8 µm (doc/ota_notes.md), `signoff sim signoff/integrator1.toml trim_dac --corner slow,fast --samples 0 -j 2` gave step_uv 188.20 µV at slow and 194.18 µV at fast, min_step_uv 158.79 and 154.36 µV, range_mv 11.26 and 11.46 mV and inl_uv 27.5 and 39.9 µV, with the orders within 6.4 and 9.5 µV, so trim_step is met on the extracted core at both. The INL at fast is over the 30 µV that the trim budget gives it (design review, finding 6), and the row does not bind it.
 
 ## Not done
 
