@@ -117,36 +117,48 @@ def gain_errors(figures: list[tuple[str, str, str, float]]) -> dict[str, float]:
 
 
 # PLOTS
-def plot_output(figures, path: Path) -> bool:
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
-    points = {}
-    for bench, where, name, value in figures:
-        match = re.fullmatch(r"(\w+)_vin_(-?[\d.]+)", where)
-        if bench == "dc" and name == "error_mv" and match:
-            points.setdefault(match.group(1), []).append((float(match.group(2)) * 1e3, value))
-    if not points:
-        return False
-    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    for corner, series in sorted(points.items()):
-        series.sort()
-        axis.plot([x for x, _ in series], [1e3 * y for _, y in series], "o-", label=corner)
-    axis.set_xlabel("DC input (mV)")
-    axis.set_ylabel("|output - input| (µV)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+
+def finish(plt, figure, path: Path) -> bool:
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
     return True
 
 
+def plot_output(figures, path: Path) -> bool:
+    plt = pyplot()
+
+    points = {}
+    for bench, where, name, value in figures:
+        match = re.fullmatch(r"(\w+)_vin_(-?[\d.]+)", where)
+        if bench == "dc" and name in ("output_mv", "error_mv") and match:
+            key = (match.group(1), float(match.group(2)) * 1e3)
+            points.setdefault(key, {})[name] = value
+    corners = sorted({corner for corner, _ in points})
+    if not corners:
+        return False
+    figure, (output, error) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=100, sharex=True)
+    for corner in corners:
+        series = sorted((vin, found) for (name, vin), found in points.items() if name == corner and len(found) == 2)
+        output.plot([vin for vin, _ in series], [found["output_mv"] for _, found in series], "o-", label=corner)
+        error.plot([vin for vin, _ in series], [1e3 * found["error_mv"] for _, found in series], "o-")
+    output.set_ylabel("decimated output (mV)")
+    error.set_ylabel("|output - input| (µV)")
+    error.set_xlabel("DC input (mV)")
+    output.legend(fontsize=8)
+    for axis in (output, error):
+        axis.grid(True, alpha=0.3)
+    return finish(plt, figure, path)
+
+
 def plot_trim(figures, path: Path) -> bool:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     codes = {}
     for bench, where, name, value in figures:
@@ -162,16 +174,11 @@ def plot_trim(figures, path: Path) -> bool:
     axis.set_xlabel("trim code")
     axis.set_ylabel("input-referred offset (mV)")
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-    return True
+    return finish(plt, figure, path)
 
 
 def plot_loop_gain(curves: dict[str, Path], path: Path) -> bool:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
     import numpy as np
 
     if not curves:
@@ -192,10 +199,7 @@ def plot_loop_gain(curves: dict[str, Path], path: Path) -> bool:
     lead.set_xlabel("frequency (Hz)")
     for axis in (magnitude, lead):
         axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-    return True
+    return finish(plt, figure, path)
 
 
 # DATASHEET
@@ -282,7 +286,7 @@ def render(runs: Path, out: Path) -> None:
     lines += [f"| {corner} | {error:+.3f} |" for corner, error in errors.items()] or ["| none | no corner has both outputs |"]
     lines += ["", "## Curves", ""]
     curves = [
-        ("output.png", plot_output(figures, pictures / "output.png"), "Output error against DC input, whole modulator"),
+        ("output.png", plot_output(figures, pictures / "output.png"), "Decimated output and its error against DC input, whole modulator"),
         ("trim.png", plot_trim(core, pictures / "trim.png"), "Trim transfer of integrator1 alone, extracted, tt"),
         ("loop_gain.png", plot_loop_gain({path.stem.split("_")[-1]: path for path in (runs / "rosense").glob("loop_gain_*.txt")},
                                          pictures / "loop_gain.png"), "ota1 loop gain in both phase networks"),

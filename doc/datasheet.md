@@ -68,14 +68,14 @@ The gain error is the slope of the decimated output between −45 and +45 mV aga
 
 ## Curves
 
-![Output error against DC input, whole modulator](datasheet/output.png)
+![Decimated output and its error against DC input, whole modulator](datasheet/output.png)
 
 ![Trim transfer of integrator1 alone, extracted, tt](datasheet/trim.png)
 
 ota1 loop gain in both phase networks: not in the recorded run.
 
-5 kHz, −30 dBFS spectrum, model: the model is not built.
+![5 kHz, −30 dBFS spectrum, model](model_spectrum.png)
 
-SNR against level, model: the model is not built.
+![SNR against level, model](model_snr.png)
 
 ![integrator1 layout](integrator1_layout.png)
