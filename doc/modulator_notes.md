@@ -264,7 +264,7 @@ So the stop comes from the step that carries the tail's turn-on and the regenera
 rosense/modulator.py now adds a second pair of unconnected capacitors, driven by sines of 600 MHz in quadrature from 3 ns to 15 ns after each rising clock edge, where gap opens and the comparator decides at every corner. We chose the frequency by scaling from the 102 MHz window, which holds the step under 0.57 ns, and we have not measured the step that it holds on the capacitors alone.
 
 
-With it, `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=-0.02 -j 1` on the schematic finishes and reads −19.964 mV, an error of 0.036 mV, with vref_pattern_pct of 0.073 %, at 673.4 points and 4.85 CPU s a clock, side by side with five other simulations. The runs of CI took 576 to 579 points a clock at tt, so the window adds about 95 points a clock, and the cost stays open. The run at tt and 0 mV passed its former stop at 27.72 µs, and the run at fast and −20 mV and the other points were not rerun.
+With it, `signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=-0.02 -j 1` on the schematic finishes and reads −19.964 mV, an error of 0.036 mV, with vref_pattern_pct of 0.073 %, at 673.4 points and 4.85 CPU s a clock, side by side with five other simulations. The runs of CI took 576 to 579 points a clock at tt, so the window adds about 95 points a clock, and the cost stays open. The run at tt and 0 mV, from the same command with `--at vin=0`, passed its former stop at 27.72 µs and reads −0.001 mV, at 673.6 points and 5.02 CPU s a clock. The run at fast and −20 mV and the other points were not rerun.
 
 ## The extracted integrator1 at fast
 
