@@ -276,4 +276,6 @@ Since signoff/rosense.toml carries integrator1's layout key, every dc run simula
 | slow, −45 mV | met | 0.497 | 0.134 | 5.03, beside six other runs |
 | fast, +45 mV | refused by the settling check | | | |
 
-At fast the first integrator's common mode, sampled at each clock, moves 10 mV over the 16 clocks before the window against the 10 mV tolerance. Read clock by clock it does not drift. It alternates by about 5 mV about 0.66 V from clock 40 to the end of the run, so the extracted core carries a common-mode ripple that the schematic did not show at this point. ota1's CMFB switches widened from 1/2 µm to 4/8 µm (doc/ota_notes.md) gave the same refusal. We have not found the cause, and function and vref_pattern stand in signoff/pending at fast.
+At fast the first integrator's common mode, sampled at each clock, moves 10 mV over the 16 clocks before the window against the 10 mV tolerance. Read clock by clock it does not drift. It varies by about ±5 mV about 0.66 V from clock 40 to the end of the run, so the extracted core carries a common-mode variation that the schematic did not show at this point. ota1's CMFB switches widened from 1/2 µm to 4/8 µm (doc/ota_notes.md) gave the same refusal.
+
+Over the 256 clocks of the window of the second run, a least-squares fit gives the sampled common mode as 0.656 V + 0.047·v1 − 0.037·v1², with v1 the differential output, which leaves 1.4 mV rms of 3.1 mV. So the common mode follows v1 and does not settle to vcmo by the clock edge, and v1 itself spans −81 to +288 mV there, past the ±230 mV that ota1 is sized for. We have not yet found why the extracted core swings further than the schematic, and function and vref_pattern stand in signoff/pending at fast.
