@@ -33,36 +33,23 @@ The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 498fdd4 (`signoff run signoff/rosense.toml` and `signoff run signoff/integrator1.toml`), from the schematic unless the view says extracted. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 100 C, passives bcs). Where a row has mismatch samples, the cell gives the range over its four. No figure comes from the model yet. That run took 84 minutes on 8 cores (spec checks 749 s for integrator1 and 4,130 s for rosense) and ended SIGNOFF OPEN for integrator1 and SIGNOFF FAIL for rosense. The items that failed with no pending row at that commit were function_typ, function and vref_pattern, where three dc runs stopped, and trim_step, trim_monotonic and trim_range, whose runs at slow and on fast sample 1 were refused. They stand in signoff/pending now with the figures below, and no `.ci/run` has been made since, so a green run on a clean clone is not shown.
+The run of `.ci/run` on a fresh clone of commit 6eed592 took 67 minutes on 8 cores and ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for rosense, whose open items all stand in signoff/pending. doc/datasheet.md gives every row's least, typical and greatest figure from that run, with its status and view, and is written by `make datasheet` from the figures recorded under runs/. In that run the whole modulator simulates the extracted integrator1 with the other blocks on their schematics, the dr row comes from the model, and signoff/integrator1.toml judges integrator1 alone, extracted.
 
-| row | limit | tt | slow | fast | view | status |
-|---|---|---|---|---|---|---|
-| function_typ, function (output minus input, −45 to +45 mV) | ≤ 2.5 mV | 0.037 to 0.085, 0 and −20 mV stopped | 0.004 to 0.082 | 0.001 to 0.456, −20 mV stopped | schematic | met where measured; three runs stopped (signoff/pending) |
-| vref_pattern (own row) | ≤ 1 % | 0.032 to 0.040 | 0.009 to 0.093 | 0.028 to 0.084 | schematic | met where measured |
-| power | ≤ 600 µW | 264.4 | | | schematic | met |
-| offset_trimmed, offset_drift | ≤ 200 µV, ≤ 600 µV | | | | | no figure: the trim runs can't finish at this cost (signoff/pending) |
-| trim_step (integrator1 alone) | ≤ 200 µV | 173.3 to 179.8 | refused | 179.9 to 180.3 (samples 2, 3) | schematic | met at tt; refused at slow and on fast sample 1 (signoff/pending) |
-| trim_monotonic (integrator1 alone) | ≥ 0 | 165.5 to 169.7 | refused | 166.7 to 166.9 (samples 2, 3) | schematic | as trim_step |
-| trim_range (integrator1 alone) | ≥ 10 mV | 10.79 to 10.81 | refused | 10.84 to 10.86 (samples 2, 3) | schematic | as trim_step |
-| trim_step, integrator1 configuration | ≤ 200 µV | 190.4 | refused | 198.5 | extracted integrator1, schematic bias | met at tt and fast; refused at slow (signoff/pending) |
-| ota1_pm (lower of both phase networks) | ≥ 60 deg | 74.1 | 74.6 | 73.7 | schematic | met |
-| ota1_gain | ≥ 50 dB at slow | 63.9 | 63.8 | 59.9 | schematic | met |
-| ota1_cm_pm | ≥ 45 deg | 82.1 | 75.1 | 83.9 | schematic | met |
-| ota2_pm | ≥ 60 deg | 77.5 | 79.7 | 76.1 | schematic | met |
-| ota2_cm_pm | ≥ 45 deg | 84.8 | 86.3 | 84.7 | schematic | met |
-| bias_startup | ≤ 10 µs | 0.12 | 0.18 | 0 | schematic | met |
-| bias_startup_ramps (own row, 10 ns and 200 µs ramps) | ≤ 10 µs | 0.35, 3.88 | 0.37, 6.76 | 0.41, 0 | schematic | met |
-| clock_latest_edge (own row) | ≤ 40 ns | 16.5 | 27.7 | 12.2 | schematic | met |
-| ota1_flicker (own row) | ≤ 8 µV | 6.25 | 5.88 | 7.44 | schematic | met |
-| ota1_gain_swing (own row) | ≥ 56 dB at slow | | 63.4 | | schematic | met |
-| dr, model_agreement | ≥ 66 dB, ≤ 150 µV | | | | | not built: the model |
-| sinc3_bench, sinc3_checked, flow_slack, flow_route | | | | | | not built: the decimator |
-
-dc.vref_ua is the same at every input, 1.441 µA at tt, 1.585 µA at slow and 1.309 µA at fast, and still about 13 % under 2 fs vref (Cr1 + C2r) (signoff/pending, vref_load). The drawn integrator1 passes the kit's DRC and signoff's match with the schematic, and carries 7.5 pF of wiring (doc/integrator1_layout.md). The blocks' short benches met every row at the four crossing corners (doc/crossings.md).
+| row | figure in that run | status |
+|---|---|---|
+| function_typ, function | 0.025 to 0.698 mV over the fifteen dc runs | met |
+| vref_pattern (own row) | 0.137 to 0.702 % | met |
+| trim_step, trim_monotonic, trim_range | step 187.3 to 197.6 µV where measured; fast samples 2 and 3 refused by the 20 µV order check | open (signoff/pending) |
+| trim_step, integrator1 alone, extracted | 188.2 to 194.2 µV at tt, slow and fast | met |
+| offset_trimmed, offset_drift | no figure, the trim runs stop at their one-minute limit | open (signoff/pending, simulation_cost) |
+| dr (model) | 68.7 to 70.4 dB | met; dr_stretch (72 dB) missed |
+| model_agreement | not built | open (signoff/pending) |
+| sinc3_bench, sinc3_checked | 0 failures, 251 outputs checked | met |
+| flow_slack, flow_route | 0.123 ns, 0 violations | met |
 
 ## Simulation cost
 
-Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges all fall, and uses 2 ns between (doc/modulator_notes.md). Each run opens its window after 64 clocks of start-up. The dc bench prints each run's CPU seconds and accepted time points per clock. In the CI run above, with eight runs side by side, a clock cost 3.78 to 4.12 CPU s on one thread with 562 to 579 time points, against 2.8 to 3.1 s and about 555 points in the CI run before ota1 was resized. So a clock still costs more than twice the 1.5 s that the locked rows need to fit CI, and the cost stays open (signoff/pending, simulation_cost). The trim bench keeps a one-minute limit, since a trim run's longest chain of about 1,860 clocks would take about 90 minutes. The trim_dac bench runs integrator1 alone on ideal phases and costs about 8 CPU minutes a run on the schematic, and about 13 on the extracted core with its fingers merged (doc/trim_dac_notes.md, doc/integrator1_layout.md).
+Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges all fall, and uses 2 ns between (doc/modulator_notes.md). Each run opens its window after 64 clocks of start-up. The dc bench prints each run's CPU seconds and accepted time points per clock. The dc runs also hold the step near 0.1 ns over the comparator's decision after each rising clock edge, which adds about 95 points a clock (doc/modulator_notes.md). Outside CI a clock then cost 4.85 to 5.02 CPU s with about 673 points at tt, beside five other runs. So a clock still costs more than twice the 1.5 s that the locked rows need to fit CI, and the cost stays open (signoff/pending, simulation_cost). The trim bench keeps a one-minute limit, since a trim run's longest chain of about 1,860 clocks would take about 90 minutes. The trim_dac bench runs integrator1 alone on ideal phases and costs about 8 CPU minutes a run on the schematic, and about 13 on the extracted core with its fingers merged (doc/trim_dac_notes.md, doc/integrator1_layout.md).
 
 ## Tools
 
