@@ -125,6 +125,8 @@ signoff/rosense.toml lists integrator1 with the same layout key as signoff/integ
 
 The extracted core's wiring raises the output by 1.5 %, inside function's 2.5 mV, and adds 0.25 µA to the reference, since the DAC bottom plates and bank lines now carry their wiring. A clock costs no more than on the schematic. The reference pattern rises to 0.65 %, inside the row's 1 %, and the other inputs and corners have not been run outside CI.
 
+In the CI run of commit 6eed592, on the extracted core with ota1's wider CMFB switches and the decision window, all fifteen dc runs met function (0.025 to 0.698 mV) and vref_pattern (0.137 to 0.702 %). The modulator's trim_dac bench met trim_step, trim_monotonic and trim_range on ten of its twelve runs, with step_uv 187.3 to 197.6 µV, and refused its fit at fast on mismatch samples 2 and 3, where two codes' d orders read 22.3 and 21.1 µV apart against the 20 µV bound. That difference follows d and v1, as at slow before the CMFB switches were widened, and its cause at fast is not found (signoff/pending).
+
 ## The core alone
 
 signoff/integrator1.toml runs benches/integrator1_trim_dac.sp, which shares the schedule, phases, load and analysis of the modulator's trim_dac deck (benches/trim_dac_body.sp) and feeds the core's bias pins from ideal sources at the bias block's design values, a 10 µA sink on ota1's bias diode and vcmi and vcmo at a fifth and a half of the supply. The bench then holds integrator1 alone, and signoff judges its figures as extracted. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1` gave step_uv 190.35 µV, min_step_uv 159.88 µV, range_mv 11.35 mV and inl_uv 28.2 µV, with the two orders within 6.2 µV. With ota1's CMFB switches widened to 4/8 µm (doc/ota_notes.md), `signoff sim signoff/integrator1.toml trim_dac --corner slow,fast --samples 0 -j 2` gave step_uv 188.20 µV at slow and 194.18 µV at fast, min_step_uv 158.79 and 154.36 µV, range_mv 11.26 and 11.46 mV and inl_uv 27.5 and 39.9 µV, with the orders within 6.4 and 9.5 µV, so trim_step is met on the extracted core at both. The INL at fast is over the 30 µV that the trim budget gives it (design review, finding 6), and the row does not bind it.
