@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: typ corners trim test model blocks ota1-offset crossings gds layout sinc3 flow datasheet signoff clean
+.PHONY: typ corners trim test model model-parameters blocks ota1-offset crossings gds layout sinc3 flow datasheet signoff clean
 
 # signoff sim also judges model_agreement on the dc runs and fails it until the
 # model exists, so its exit status is not the verdict on function_typ.
@@ -68,13 +68,24 @@ model:
 	status=0; $(SIM) dr --corner tt --samples 0 --out build/model || status=$$?; \
 	python3 -m rosense.model_plots build/model/spec/dr/tt build/model/plots doc && exit $$status
 
+# The sinc3 bench's streams come from the model with the parameters of a dr run
+# at tt on the extracted integrator1, kept under model/ so that the bench needs
+# no SPICE. This target remakes them.
+MODEL_PARAMETERS = model/parameters_tt.txt
+
+model-parameters: layout
+	rm -rf build/model_parameters
+	$(SIM) dr --corner tt --samples 0 --out build/model_parameters
+	python3 -m rosense.streams parameters build/model_parameters/spec/dr/tt $(MODEL_PARAMETERS)
+
 # DECIMATOR
 SINC3_DIR ?= build/sinc3
 
 sinc3:
 	mkdir -p $(SINC3_DIR)
+	python3 -m rosense.streams write $(MODEL_PARAMETERS) $(SINC3_DIR)/streams
 	iverilog -g2012 -Wall -Wno-timescale -o $(SINC3_DIR)/sinc3_tb.vvp rtl/sinc3.sv rtl/sinc3_tb.sv
-	vvp -n $(SINC3_DIR)/sinc3_tb.vvp
+	vvp -n $(SINC3_DIR)/sinc3_tb.vvp +streams=$(SINC3_DIR)/streams
 
 flow:
 	flow/run.sh

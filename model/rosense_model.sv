@@ -71,15 +71,18 @@ module rosense_model;
   endfunction
 
   // PARAMETER FILE
+  // A line that starts with # is a comment.
   task automatic read_parameters;
     int fd, found;
+    string line;
     reg [8*40:1] name;
     real value;
     fd = $fopen(parameter_file, "r");
     if (fd == 0) $fatal(1, "cannot open %s", parameter_file);
     table_points = 0;
-    while (!$feof(fd)) begin
-      found = $fscanf(fd, "%s %f\n", name, value);
+    while ($fgets(line, fd)) begin
+      if (line[0] == "#") continue;
+      found = $sscanf(line, "%s %f", name, value);
       if (found != 2) $fatal(1, "%s: unreadable line", parameter_file);
       case (name)
         "fs":                   fs = value;

@@ -98,13 +98,20 @@ def write_parameters(path, values: dict[str, float], table_start: float, table: 
 
 
 def read_parameters(path) -> dict[str, float]:
+    """The named values of a parameter file, without its gain table. A line that starts with # is a comment."""
     values = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if line.startswith("#"):
+            continue
         fields = line.split()
         if len(fields) != 2:
             raise SimulationError(f"{path}:{number}: garbled line")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: {fields[1]} is not a number") from None
         if fields[0] != "table":
-            values[fields[0]] = float(fields[1])
+            values[fields[0]] = value
     return values
 
 

@@ -11,7 +11,7 @@ module sinc3_tb;
   localparam int  HISTORY = 65536;
   localparam int  REPORTED = 10;       // failures printed in full
 
-  typedef enum {ZEROS, ONES, ALTERNATE, LOOP} source_t;
+  typedef enum {ZEROS, ONES, ALTERNATE, STREAM} source_t;
 
   logic               clk = 1'b0;
   logic               rst_n;
@@ -48,30 +48,41 @@ module sinc3_tb;
   endtask
 
   // BITSTREAM SOURCES
-  // The delta-sigma streams stand in for the real-number model of the
-  // modulator until it exists. They come from an ideal second-order
-  // single-bit loop (Boser-Wooley, both gains 1/2, NTF (1 - z^-1)^2) in
-  // plain real arithmetic, with a small dither from a fixed seed.
+  // The delta-sigma streams are the real-number model's own bitstreams, which
+  // `make sinc3` writes to the folder given by +streams=, one file a stream
+  // holding one line of 0 and 1 (rosense/streams.py).
   source_t source = ZEROS;
-  real     levels [7] = '{-0.8, -0.5, -0.1, 0.0, 0.05, 0.37, 0.7};
-  real     input_level = 0.0;     // fraction of full scale
-  real     tone_amplitude = 0.0;  // fraction of full scale
-  real     tone_hz = 0.0;
-  real     state1 = 0.0, state2 = 0.0;
-  int      seed = 20261224;
-  longint  clock_count = 0;
+  string   streams_folder;
+  string   dc_streams [7] = '{"dc-0.80", "dc-0.50", "dc-0.10", "dc+0.00", "dc+0.05", "dc+0.37", "dc+0.70"};
+  string   stream_name = "";
+  logic    stream_bits [$];
+  int      stream_position = 0;
   logic    alternate_bit = 1'b0;
 
-  function automatic logic loop_bit();
-    real u, y;
-    logic decision;
-    u = input_level + tone_amplitude * $sin(2.0 * 3.14159265358979 * tone_hz * clock_count * PERIOD * 1e-9)
-        + 1e-4 * ($random(seed) % 1000) / 1000.0;
-    decision = (state2 >= 0.0);
-    y = decision ? 1.0 : -1.0;
-    state2 = state2 + 0.5 * (state1 - y);
-    state1 = state1 + 0.5 * (u - y);
-    return decision;
+  task automatic start_stream(string name);
+    string path;
+    int fd, character;
+    path = {streams_folder, "/", name, ".txt"};
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "sinc3_tb: cannot open %0s", path);
+    stream_bits.delete();
+    character = $fgetc(fd);
+    while (character == "0" || character == "1") begin
+      stream_bits.push_back(character == "1");
+      character = $fgetc(fd);
+    end
+    if (character != "\n" || $fgetc(fd) != -1) $fatal(1, "sinc3_tb: %0s holds more than one line of 0 and 1", path);
+    $fclose(fd);
+    if (stream_bits.size() == 0) $fatal(1, "sinc3_tb: %0s is empty", path);
+    stream_name = name;
+    stream_position = 0;
+  endtask
+
+  function automatic logic stream_bit();
+    if (stream_position == stream_bits.size())
+      $fatal(1, "sinc3_tb: stream %0s ran out after %0d bits", stream_name, stream_position);
+    stream_position++;
+    return stream_bits[stream_position - 1];
   endfunction
 
   function automatic logic next_bit();
@@ -79,14 +90,16 @@ module sinc3_tb;
       ZEROS:     return 1'b0;
       ONES:      return 1'b1;
       ALTERNATE: begin alternate_bit = ~alternate_bit; return alternate_bit; end
-      default:   return loop_bit();
+      default:   return stream_bit();
     endcase
   endfunction
 
-  // A bit undefined while rst_n is low must not reach the outputs.
+  // The modulator runs on while the decimator is reset, so a stream moves on
+  // at every clock. A bit undefined while rst_n is low must not reach the outputs.
   always @(posedge clk) begin
-    clock_count++;
-    #(SETTLE) bs = (rst_n === 1'b1) ? next_bit() : 1'bx;
+    logic next;
+    #(SETTLE) next = next_bit();
+    bs = (rst_n === 1'b1) ? next : 1'bx;
   end
 
   // BITS TAKEN BY THE DECIMATOR
@@ -156,46 +169,49 @@ module sinc3_tb;
     rst_n = 1'b1;
   endtask
 
-  task automatic run(source_t kind, real level, int outputs);
+  task automatic run(source_t kind, int outputs);
     source = kind;
-    input_level = level;
+    repeat (outputs * DECIMATION) @(posedge clk);
+  endtask
+
+  task automatic play(string name, int outputs);
+    if (name != stream_name) start_stream(name);
+    source = STREAM;
     repeat (outputs * DECIMATION) @(posedge clk);
   endtask
 
   // SEQUENCE
   initial begin
+    if (!$value$plusargs("streams=%s", streams_folder)) $fatal(1, "sinc3_tb: no +streams=");
     make_weights();
 
     // Power-up reset, released between edges while clk is high.
     #1 assert_reset(2.7 * PERIOD);
     @(posedge clk);
 
-    run(ZEROS, 0.0, 8);
-    run(ONES, 0.0, 8);
-    run(ALTERNATE, 0.0, 8);
-    run(ZEROS, 0.0, 4);
+    run(ZEROS, 8);
+    run(ONES, 8);
+    run(ALTERNATE, 8);
+    run(ZEROS, 4);
 
-    foreach (levels[i]) run(LOOP, levels[i], 16);
+    // DC streams, the level in the name as a fraction of full scale.
+    foreach (dc_streams[i]) play(dc_streams[i], 16);
 
     // Mid-run reset in the middle of a block, released while clk is low.
     repeat (23) @(posedge clk);
     #(0.6 * PERIOD) assert_reset(2.3 * PERIOD);
-    run(LOOP, -0.3, 16);
+    play("dc-0.30", 16);
 
     // Tone at 5 kHz, -6 dBFS.
-    input_level = 0.0;
-    tone_amplitude = 0.5;
-    tone_hz = 5000.0;
-    run(LOOP, 0.0, 40);
+    play("tone", 40);
 
-    // Reset pulse shorter than a clock, then the tone again.
+    // Reset pulse shorter than a clock, then the same tone stream goes on.
     repeat (41) @(posedge clk);
     #(0.2 * PERIOD) assert_reset(0.25 * PERIOD);
-    run(LOOP, 0.0, 40);
+    play("tone", 40);
 
-    tone_amplitude = 0.0;
-    run(ONES, 0.0, 4);
-    run(LOOP, 0.8, 12);
+    run(ONES, 4);
+    play("dc+0.80", 12);
 
     if (checked == 0) fail("no output was checked");
     $display("checked = %0d", checked);
