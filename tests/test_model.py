@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -102,3 +103,22 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
     binary = model.compile_model(tmp_path)
     with pytest.raises(SimulationError):
         model.run(binary, tmp_path / "parameters.txt", tmp_path / "bits.txt", 100, 1)
+
+
+def test_model_and_reader_skip_a_comment_line(tmp_path):
+    values = model.parameters(CAPACITORS, (14e6, 9e6), 1e-30, 1e-30, 0.0, 27.0, 0.1)
+    values["ktc_sigma"] = 0.0
+    values["white_sigma"] = 0.0
+    offset, start, table = model.gain_table(*sweep(gain=1e5, offset=0.0))
+    model.write_parameters(tmp_path / "plain.txt", values, start, table)
+    (tmp_path / "commented.txt").write_text("# made by a test\n" + (tmp_path / "plain.txt").read_text())
+    assert model.read_parameters(tmp_path / "commented.txt") == model.read_parameters(tmp_path / "plain.txt")
+    binary = model.compile_model(tmp_path)
+    plain = model.run(binary, tmp_path / "plain.txt", tmp_path / "plain_bits.txt", 1024, 1, dc=0.02)
+    commented = model.run(binary, tmp_path / "commented.txt", tmp_path / "commented_bits.txt", 1024, 1, dc=0.02)
+    assert np.array_equal(plain, commented)
+
+
+def test_reader_refuses_a_value_that_is_not_a_number():
+    with pytest.raises(SimulationError):
+        model.read_parameters(Path(__file__).parent / "cases" / "model_parameters_not_a_number.txt")
