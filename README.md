@@ -77,7 +77,8 @@ make test && make layout && make typ
 | `make layout` | draws integrator1 with layout/integrator1.py, runs the kit's DRC on one thread, extracts it with `signoff extract`, merges each device's fingers (rosense/fingers.py) for the extracted runs, checks the match, and redraws doc/integrator1_layout.png |
 | `make gds` | only writes build/layout/integrator1.gds from the layout script |
 | `make model` | the dr bench at tt (block runs, then the real-number model in Icarus), and the model's 5 kHz spectrum and SNR against level as doc/model_spectrum.png and doc/model_snr.png (doc/model_notes.md); needs `make layout` first |
-| `make sinc3` | the decimator's self-checking bench and reset test in Icarus (doc/sinc3_notes.md) |
+| `make model-parameters` | `make layout`, then the dr bench at tt, and copies its model parameters to model/parameters_tt.txt for the sinc3 bench |
+| `make sinc3` | the real-number model's DC and tone streams with model/parameters_tt.txt, then the decimator's self-checking bench and reset test on them in Icarus (doc/sinc3_notes.md) |
 | `make flow` | sinc3 through the stock OpenROAD flow at slow and fast with a 5 % derate, printing worst_slack_ns and route_violations |
 | `make datasheet` | writes doc/datasheet.md and its curves from the runs recorded under runs/; with RUN=build/signoff LABEL="..." it first records that run's figures there |
 | `make crossings` | the blocks' short benches once at the four crossing corners of crossings/rosense_crossings.toml, outside CI (doc/crossings.md) |
@@ -91,11 +92,11 @@ CI runs `.ci/run`, which installs make and patch from apt where they are missing
 |---|---|
 | circuits/ | one subcircuit a file: bias, clock_phases, ota1, ota2, trim_dac, comparator, integrator1, integrator2, rosense |
 | benches/ | plain ngspice decks |
-| rosense/ | product code: sinc3 weighting, trim procedure, settling check, worst-phase choice, noise fit, offset summary, finger merging, the whole-modulator runs |
+| rosense/ | product code: sinc3 weighting, trim procedure, settling check, worst-phase choice, noise fit, offset summary, finger merging, the whole-modulator runs, the model's streams for the sinc3 bench |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the modulator (rosense.toml) and of the drawn core (integrator1.toml), and the pending list |
 | layout/ | the integrator1 layout script and its picture |
-| model/ | the real-number model of the modulator |
+| model/ | the real-number model of the modulator and its typical parameters for the sinc3 bench |
 | rtl/ | the sinc3 decimator and its testbench |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |

@@ -24,7 +24,7 @@ The noise sources are these.
 
 ## Parameters and their sources
 
-The dr bench (rosense/dr.py) runs these simulations at the corner through the corner's header and cells, two at a time, and writes the parameter file.
+The dr bench (rosense/dr.py) runs these simulations at the corner through the corner's header and cells, two at a time, and writes the parameter file. A line of the file that starts with # is a comment. The file of a run at tt is kept as model/parameters_tt.txt for the sinc3 bench, which runs the model for its streams (sinc3 decimator notes, section Streams).
 
 | parameter | source |
 |---|---|
@@ -89,4 +89,3 @@ At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine wit
 - model_agreement (dc.model_diff_uv) is not built, so the dc bench does not yet run the model.
 - The planted sampling-capacitor slip (Cs at a tenth of its area in the schematic and the layout) is not written.
 - ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
-- The sinc3 bench still drives its streams from its own ideal loop, not from the model.

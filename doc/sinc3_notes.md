@@ -23,12 +23,46 @@ rst_n clears every register at once. It is released through two registers on the
 The testbench (rtl/sinc3_tb.sv) runs in Icarus Verilog. It drives the following bitstreams one after another without a reset between them, so some windows span two streams:
 
 - all zeros, all ones, alternating bits;
-- delta-sigma streams at seven DC inputs (−0.8, −0.5, −0.1, 0, 0.05, 0.37 and 0.7 of full scale), at −0.3 after a reset and at 0.8 at the end;
-- a 5 kHz tone at −6 dBFS, before and after a reset.
-
-The delta-sigma streams stand in for the project's real-number model, which is not built yet. They come from an ideal second-order single-bit loop (Boser–Wooley, both integrator gains 1/2, NTF (1 − z⁻¹)²) in plain real arithmetic, with a dither of at most 1e-4 of full scale from a fixed seed. Once the model exists, its streams should replace them.
+- the model's streams at seven DC inputs (−0.8, −0.5, −0.1, 0, 0.05, 0.37 and 0.7 of full scale), at −0.3 after a reset and at 0.8 at the end;
+- the model's stream of a 5 kHz tone at −6 dBFS (0.5 of full scale), before and after a reset.
 
 The testbench keeps every bit that the decimator takes. At each output it computes the expected word by a direct convolution of those bits with the sinc3 weights over the last 190 bits, where the weights are built in the testbench by convolving three 64-tap boxcars term by term. This formulation shares nothing with the RTL's integrators and combs. The testbench reads dout and valid at every falling edge and counts a failure for any unknown value, for valid high or low on the wrong clock, and for any dout that differs from the expected word. It prints `checked` (outputs compared) and `failures`.
+
+## Streams
+
+The delta-sigma streams are the bitstreams of the project's real-number model of the modulator (Real-number model notes, section Design). `make sinc3` first runs `python3 -m rosense.streams write model/parameters_tt.txt SINC3_DIR/streams`, which compiles the model in Icarus and runs it once for each stream, from rest and with all of its noise sources. Each stream has its own fixed seed, 20261224 plus its place in the list, and goes to a file of its own as one line of 0 and 1. The levels are fractions of the DAC full scale, which is 80 mV in the parameter file, so the stream at 0.37 is the model's bitstream for a 29.6 mV input and the tone has an amplitude of 40 mV. Each stream runs 256 clocks longer than the outputs that the bench plays from it, to cover the clocks that the bench takes before and during a reset. The bench reads a file when it starts to play the stream, and stops with an error if the file is missing, holds anything other than one line of 0 and 1, or runs out.
+
+The modulator runs on while only the decimator is reset, so the bench moves the stream on at every clock, also while rst_n is low, where it drives bs as unknown. The tone is one stream that goes on through the short reset pulse.
+
+Before it hands a stream over, rosense/streams.py fits a DC term and a 5 kHz sine to the bits taken as ±1, from the 256th clock on, and fails if either reads more than 0.02 of full scale away from the stream that was asked for. This guards the hookup, such as a level in the wrong unit or a broken parameter file. The model's accuracy is judged by the dr bench, not here. With the kept parameters the streams read as follows.
+
+| stream | DC read (of full scale) | 5 kHz sine read (of full scale) |
+|---|---|---|
+| `dc-0.80` | −0.7989 | −0.0006 |
+| `dc-0.50` | −0.5002 | −0.0014 |
+| `dc-0.10` | −0.1020 | −0.0028 |
+| `dc+0.00` | +0.0025 | +0.0030 |
+| `dc+0.05` | +0.0485 | −0.0017 |
+| `dc+0.37` | +0.3716 | +0.0029 |
+| `dc+0.70` | +0.6969 | −0.0020 |
+| `dc-0.30` | −0.2987 | +0.0008 |
+| `tone` | −0.0002 | +0.4994 |
+| `dc+0.80` | +0.7993 | +0.0006 |
+
+### Model parameters
+
+The sinc3 bench has no corner and needs no SPICE, so it runs the model with the parameter file of a dr run at tt, kept as model/parameters_tt.txt. Its first line says that it is generated and by which command. `make model-parameters` remakes it. It runs `make layout`, then the dr bench at tt on the extracted integrator1 (`signoff sim signoff/rosense.toml dr --corner tt --samples 0 --out build/model_parameters`), and then `python3 -m rosense.streams parameters build/model_parameters/spec/dr/tt model/parameters_tt.txt`, which checks that the run's file reads and has a gain table and writes it under the line. The model and rosense/model.py take a line that starts with # as a comment. The file should be remade whenever ota1, integrator1, integrator2 or the model's parameters change.
+
+The kept file comes from such a run on the extracted integrator1 with ota1 on its schematic. That run gave the following.
+
+| figure | value |
+|---|---|
+| Cs, Cr1, Ci1 | 6.002, 2.401, 6.002 pF |
+| C2s, C2r, Ci2 | 0.4998, 0.4011, 1.0026 pF |
+| full scale (2 vref Cr1/Cs) | 80.0 mV |
+| crossover, phase 1 and phase 2 | 14.391, 9.024 MHz |
+| ota1 white noise at its input | 9.764 nV/√Hz |
+| dr_db | 69.961 dB |
 
 ## Reset test
 
@@ -41,11 +75,11 @@ The same testbench holds the reset tests. rst_n is asserted at the start, releas
 | checked | 251 | at least 100 |
 | failures | 0 | 0 |
 
-These come from `make sinc3`, and from `signoff sim signoff/rosense.toml sinc3_tb --corner tt --samples 0 -j 1 --out build/sim_sinc3` on the RTL. The RTL also reads and synthesises in Yosys with read_slang (743 generic cells, 150 registers).
+These come from `make sinc3`, and from `signoff sim signoff/rosense.toml sinc3_tb --corner tt --samples 0 -j 1 --out build/sim_sinc3` on the RTL, with the model's streams and the kept parameters. The whole target takes about 6 s, 5 s of it in the model. The RTL also reads and synthesises in Yosys with read_slang (743 generic cells, 150 registers).
 
-With the planted fault (tests/faults/sinc3_comb_delay.patch, the first comb's delay register loaded one clock early) applied to a copy, the same run gives 233 failures of 251 outputs, and the row sinc3_bench is missed.
+With the planted fault (tests/faults/sinc3_comb_delay.patch, the first comb's delay register loaded one clock early) applied to a copy, `make -s sinc3` gives 232 failures of 251 outputs, and the row sinc3_bench is missed. With the earlier ideal loop in the bench it gave 233.
 
-We checked that the reset test catches two further slips in scratch copies, which are not kept as faults: dout left out of the reset (71 failures, unknown dout until the first output) and a reset released after one register in place of two (503 failures, valid on the wrong clock at every output).
+We checked that the reset test catches two further slips, with the model's streams, in scratch copies, which are not kept as faults: dout left out of the reset (71 failures, unknown dout until the first output) and a reset released after one register in place of two (503 failures, valid on the wrong clock at every output).
 
 ## Flow
 
