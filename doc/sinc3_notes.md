@@ -77,7 +77,7 @@ The same testbench holds the reset tests. rst_n is asserted at the start, releas
 
 These come from `make sinc3`, and from `signoff sim signoff/rosense.toml sinc3_tb --corner tt --samples 0 -j 1 --out build/sim_sinc3` on the RTL, with the model's streams and the kept parameters. The whole target takes about 6 s, 5 s of it in the model. The RTL also reads and synthesises in Yosys with read_slang (743 generic cells, 150 registers).
 
-With the planted fault (tests/faults/sinc3_comb_delay.patch, the first comb's delay register loaded one clock early) applied to a copy, `make -s sinc3` gives 232 failures of 251 outputs, and the row sinc3_bench is missed. With the earlier ideal loop in the bench it gave 233.
+With the planted fault (tests/faults/sinc3_comb_delay.patch, the first comb's delay register loaded one clock early) applied to a copy, `make -s sinc3` gives 232 failures of 251 outputs. In `signoff run signoff/rosense.toml --only faults -j 2` the patched copy misses the row sinc3_bench with the same 232. We stopped that run while it ran its unpatched reference, which takes the whole-modulator dc runs, so the faults check as a whole has not been run here. With the earlier ideal loop in the bench the fault gave 233 failures.
 
 We checked that the reset test catches two further slips, with the model's streams, in scratch copies, which are not kept as faults: dout left out of the reset (71 failures, unknown dout until the first output) and a reset released after one register in place of two (503 failures, valid on the wrong clock at every output).
 
