@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["rosense", "integrator1"]
 LOGS = ["command.log", "run.log", "post.log"]
 FULL_SCALE_INPUT_MV = 45.0
+# benches whose figures come from the real-number model, with its parameters from block runs
+MODEL_BENCHES = {"dr"}
 
 PINS = [
     ("vdd", "supply", "1.08 to 1.32 V core supply"),
@@ -216,7 +218,25 @@ def limit_text(spec: dict) -> str:
     return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
 
 
-def view(netlists: set[str], name: str) -> str:
+def drawn_cells(config: dict, bench: str) -> list[str]:
+    """The cells of a bench that the configuration simulates from their extracted layout."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    for entry in config.get("bench", []):
+        if entry["name"] == bench:
+            cells = entry.get("cell", [])
+            return [cell for cell in ([cells] if isinstance(cells, str) else cells) if cell in drawn]
+    return []
+
+
+def view(netlists: set[str], name: str, drawn: list[str] = (), bench: str = "") -> str:
+    """signoff calls a run schematic when any of its cells is, so the drawn cells are named beside it."""
+    netlists = set(netlists)
+    if bench in MODEL_BENCHES and netlists:
+        blocks = f"extracted {', '.join(drawn)} and schematic" if drawn else "schematic"
+        netlists = {f"model, from block runs on the {blocks}"}
+    elif drawn and "schematic" in netlists:
+        netlists.discard("schematic")
+        netlists.add(f"extracted {', '.join(drawn)}, schematic of the other blocks")
     text = ", ".join(sorted(netlists)) if netlists else ""
     if name.endswith("flicker"):
         text += ", estimate from .noise"
@@ -237,6 +257,7 @@ def results_rows(runs: Path) -> list[list[str]]:
             status = statuses.get(spec.get("about", spec["name"]), statuses.get(spec["name"]))
             if status is None:
                 raise SimulationError(f"{folder / 'table.md'}: no row for {spec['name']}")
+            bench = spec["figure"].split(".")[0]
             netlists = {row["netlist"] for row in mine}
             pairs = [(row["where"], row["value"]) for row in mine]
             if not pairs:
@@ -253,7 +274,7 @@ def results_rows(runs: Path) -> list[list[str]]:
             else:
                 least = typical = greatest = None
             rows.append([f"{spec['name']} ({config})", limit_text(spec), fmt(least), fmt(typical), fmt(greatest),
-                         status, view(netlists, spec["name"]), label])
+                         status, view(netlists, spec["name"], drawn_cells(own, bench), bench), label])
     # a row judged in both configurations is shown with its two views side by side
     order = [row[0].split(" ")[0] for row in rows]
     return sorted(rows, key=lambda row: order.index(row[0].split(" ")[0]))

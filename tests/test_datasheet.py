@@ -51,3 +51,16 @@ def test_garbled_table_fails(tmp_path):
 def test_table_status_is_read():
     path = CASES / "datasheet_table.md"
     assert datasheet.read_statuses(path) == {"supply power": "met on the schematic", "dr": "not measured"}
+
+
+def test_view_names_the_drawn_cells_of_a_bench():
+    config = {"cell": [{"name": "core", "layout": "x.gds"}, {"name": "bias", "schematic": "b.sp"}],
+              "bench": [{"name": "dc", "cell": ["bias", "core"]}, {"name": "bias_only", "cell": "bias"}]}
+    assert datasheet.drawn_cells(config, "dc") == ["core"]
+    assert datasheet.drawn_cells(config, "bias_only") == []
+    assert datasheet.drawn_cells(config, "missing") == []
+    assert datasheet.view({"schematic"}, "function", ["core"]) == "extracted core, schematic of the other blocks"
+    assert datasheet.view({"schematic"}, "function", []) == "schematic"
+    assert datasheet.view({"layout"}, "trim_step", ["core"]) == "layout"
+    assert datasheet.view({"schematic"}, "dr", ["core"], "dr") == "model, from block runs on the extracted core and schematic"
+    assert datasheet.view(set(), "dr", ["core"], "dr") == ""
