@@ -376,9 +376,28 @@ def draw_tracks():
 # right. Vertical Metal5 buses beside the array run down to the channel. A dummy
 # has its top plate tied by TopVia1 to its own bottom plate, and the dummy ring's
 # bottom plates are merged and tied to vss.
-def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_width, line_pitch,
+# Each group's unit size comes from the schematic. The largest unit sets the slot
+# and the dummies, and a smaller unit sits on its slot's baseline in the middle of
+# its width, so its stub and its strap stay where the slot has them.
+def unit_size(bottom_net):
+    """The side of the square cmim units whose bottom plate is bottom_net."""
+    sizes = {(micron(device["params"]["w"]), micron(device["params"]["l"]))
+             for device in devices.values()
+             if device["model"] == "cap_cmim" and device["nets"][1] == bottom_net}
+    if len(sizes) != 1:
+        raise SystemExit(f"units on {bottom_net}: {len(sizes)} sizes, one expected")
+    (w, l), = sizes
+    if w != l:
+        raise SystemExit(f"units on {bottom_net}: {w} by {l} um, not square")
+    return w
+
+
+def unit_array(left, bottom, column_space, gap, grid, tops, slots, line_width, line_pitch,
                stub_width, bus_pitch):
     """grid[r][c] is a unit's bottom net, None for a dummy; tops[r] and slots[r] serve real rows."""
+    units = {net: unit_size(net) for row in grid for net in row if net is not None}
+    size = max(units.values())
+    column_pitch = size + column_space
     row_pitch = size + 1.2 + gap
     rows, columns = len(grid), len(grid[0])
     array_left = left - 0.6
@@ -406,9 +425,10 @@ def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_wi
         real = [c for c in range(columns) if grid[r][c] is not None]
         for c in range(columns):
             x = left + c * column_pitch
-            pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
-            centre = x + size / 2
             net = grid[r][c]
+            unit = size if net is None else units[net]
+            pcell("cmim", {"w": f"{unit}u", "l": f"{unit}u"}, x + (size - unit) / 2, y)
+            centre = x + size / 2
             if net is None:
                 # dummy: top plate to its own bottom plate beside it, outside the MIM
                 side = -1 if c == 0 else 1
@@ -419,7 +439,7 @@ def unit_array(left, bottom, size, column_pitch, gap, grid, tops, slots, line_wi
                 continue
             box("Metal5", centre - stub_width / 2, y - 0.6 - stub_length, centre + stub_width / 2, y - 0.6)
             via4(centre, line_y(y, slots[r].index(net)))
-            box("TopMetal1", centre - 0.9, y + size / 2, centre + 0.9, y - strap_top_offset)
+            box("TopMetal1", centre - 0.9, y + unit / 2, centre + 0.9, y - strap_top_offset)
         if real:
             first = left + real[0] * column_pitch + size / 2
             last = left + real[-1] * column_pitch + size / 2
@@ -577,8 +597,7 @@ x_next = trim_array(TRIM_LEFT, ARRAY_BOTTOM + 6.0)
 # Sampling, reference and integrating capacitors: rows p n n p inside a dummy
 # ring, so each pair of sides shares one centroid. In a row, S is Cs and R is Cr1
 # in the order S S R S R S S, centred on the row's middle.
-UNIT = 19.95
-PITCH = UNIT + 3.5
+COLUMN_SPACE = 3.5
 GAP = 6.0
 main_grid = [[None] * 9]
 main_tops, main_slots = [None], [[]]
@@ -591,7 +610,7 @@ main_grid.append([None] * 9)
 main_tops.append(None)
 main_slots.append([])
 x_next += 12.0
-x_next = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, main_grid, main_tops, main_slots,
+x_next = unit_array(x_next, ARRAY_BOTTOM, COLUMN_SPACE, GAP, main_grid, main_tops, main_slots,
                     1.0, 2.0, 2.0, 2.5)
 
 # Ci1: ten units a side, the same rows p n n p.
@@ -606,7 +625,7 @@ ci_grid.append([None] * 7)
 ci_tops.append(None)
 ci_slots.append([])
 x_next += 8.0
-x_next = unit_array(x_next, ARRAY_BOTTOM, UNIT, PITCH, GAP, ci_grid, ci_tops, ci_slots,
+x_next = unit_array(x_next, ARRAY_BOTTOM, COLUMN_SPACE, GAP, ci_grid, ci_tops, ci_slots,
                     1.0, 2.0, 2.0, 2.5)
 
 # CMFB capacitors beside the amplifier
