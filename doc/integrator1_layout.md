@@ -19,6 +19,8 @@ The floorplan has four bands, from the bottom up.
 
 Cs, Cr1 and Ci1 are repeated instances of one 19.95 µm square cap_cmim unit of 0.600 pF, written out in the schematic without m=.
 
+The script takes each group's unit size from the schematic, by the bottom-plate net, and stops if a group's units differ in size or are not square. In each large array the largest unit sets the slot pitch and the dummies' size. A smaller unit would sit on its slot's baseline in the middle of its width, so its stub and strap keep their places. All three groups are now 19.95 µm, so the arrays are as before. With this change, `make layout` gave a GDS whose KLayout XOR against the previous script's output is empty on every layer, with the same shapes, instances and labels and the same merged extracted netlist, and `signoff run signoff/integrator1.toml --only drc,lvs` passed. The planted sampling-capacitor slip (Real-number model notes, section Planted fault) shrinks Cs alone in this way.
+
 | capacitor | units a side | value a side | array |
 |---|---|---|---|
 | Cs | 10 | 6.00 pF | Cs and Cr1 array, 4 × 7 inside a dummy ring (6 × 9 in all) |

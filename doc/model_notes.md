@@ -84,9 +84,25 @@ The spectrum's peak bin reads −31.8 dBFS, since a Hann window leaves two third
 
 At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine with its tone in the dr bench. We have not traced the difference, which may be distortion or the seed.
 
+## Planted fault
+
+The fault tests/faults/sampling_capacitor_units.patch writes integrator1's Cs with units of 6.31 µm in place of 19.95 µm, a tenth of their area, while Cr1 and Ci1 keep theirs. The layout script takes each group's unit size from the schematic (integrator1 layout, section Capacitors), so the fault's build, `make layout`, draws and extracts the same slip and the extracted netlist still matches its schematic. It is a [[fault]] of signoff/rosense.toml that must fail the dr row.
+
+We applied the patch with `patch -p1` to a scratch copy of the project, ran `make layout` there, which found no DRC violation, and then ran `signoff sim signoff/rosense.toml dr --corner C --samples 0 -j 1 --out build/fault_dr` at each corner. The unpatched column is the same command at tt on the present layout.
+
+| figure | unpatched, tt | slip, tt | slip, slow | slip, fast |
+|---|---|---|---|---|
+| Cs (pF) | 6.002 | 0.607 | 0.667 | 0.548 |
+| Ctop/Cs | 1.470 | 5.642 | 5.646 | 5.638 |
+| kT/C a sample (µV) | 62.2 | 367.7 | 334.8 | 431.5 |
+| −60 dBFS tone (dBFS) | −60.09 | −59.78 | −59.83 | −59.73 |
+| in-band noise (µV) | 11.19 | 58.61 | 56.90 | 66.03 |
+| dr_db | 69.96 | 55.58 | 55.84 | 54.55 |
+
+The slip misses the dr row by more than 10 dB at every corner, and the tone still reads within 0.3 dB of −60 dBFS, so the bench prints a figure rather than refusing the record. `signoff run signoff/rosense.toml --only faults` was started but not finished, since the check first ran the whole spec group on the unpatched project, one run at a time, and that takes hours. It had planted the two older faults, which failed bias_startup (27.25 µs at slow) and sinc3_bench (233 failures), and it had not yet reached this one.
+
 ## Not done
 
 - model_agreement (dc.model_diff_uv) is not built, so the dc bench does not yet run the model.
-- The planted sampling-capacitor slip (Cs at a tenth of its area in the schematic and the layout) is not written.
 - ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
 - The sinc3 bench still drives its streams from its own ideal loop, not from the model.
