@@ -88,7 +88,7 @@ At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine wit
 
 The fault tests/faults/sampling_capacitor_units.patch writes integrator1's Cs with units of 6.31 µm in place of 19.95 µm, a tenth of their area, while Cr1 and Ci1 keep theirs. The layout script takes each group's unit size from the schematic (integrator1 layout, section Capacitors), so the fault's build, `make layout`, draws and extracts the same slip and the extracted netlist still matches its schematic. It is a [[fault]] of signoff/rosense.toml that must fail the dr row.
 
-We applied the patch with `patch -p1` to a scratch copy of the project, ran `make layout` there, which found no DRC violation, and then ran `signoff sim signoff/rosense.toml dr --corner C --samples 0 -j 1 --out build/fault_dr` at each corner. The unpatched column is the same command at tt on the present layout.
+We applied the patch with `patch -p1` to a scratch copy of the project, ran `make layout` there, which found no DRC violation, checked that `signoff run signoff/integrator1.toml --only drc,lvs` passed there, and then ran `signoff sim signoff/rosense.toml dr --corner C --samples 0 -j 1 --out build/fault_dr` at each corner. The unpatched column is the same command at tt on the present layout.
 
 | figure | unpatched, tt | slip, tt | slip, slow | slip, fast |
 |---|---|---|---|---|
