@@ -99,7 +99,7 @@ We applied the patch with `patch -p1` to a scratch copy of the project, ran `mak
 | in-band noise (µV) | 11.19 | 58.61 | 56.90 | 66.03 |
 | dr_db | 69.96 | 55.58 | 55.84 | 54.55 |
 
-The slip misses the dr row by more than 10 dB at every corner, and the tone still reads within 0.3 dB of −60 dBFS, so the bench prints a figure rather than refusing the record. `signoff run signoff/rosense.toml --only faults` was started but not finished, since the check first ran the whole spec group on the unpatched project, one run at a time, and that takes hours. It had planted the two older faults, which failed bias_startup (27.25 µs at slow) and sinc3_bench (233 failures), and it had not yet reached this one.
+The slip misses the dr row by more than 10 dB at every corner, and the tone still reads within 0.3 dB of −60 dBFS, so the bench prints a figure rather than refusing the record. `signoff run signoff/rosense.toml --only faults` was started and stopped after 20 minutes. It planted the two older faults, which failed bias_startup (27.25 µs at slow) and sinc3_bench (233 failures), and then ran every row of the spec group on the unpatched project, one run at a time, which takes hours since the dc runs alone take 17 to 20 minutes each. It had not reached this fault when it was stopped.
 
 ## Not done
 
