@@ -79,6 +79,18 @@ From `signoff sim signoff/rosense.toml trim_dac --corner slow --samples 4 -j 2` 
 trim_step is met at slow on samples 1, 2 and 4. We stopped sample 3 early in this run to make room for the run at fast below, so the four-sample set at slow is not complete. Under the bench with one pair a code, CI found only samples 1 and 4 over the limit at slow. The leak ratio now comes out at the nominal 1.46 on every sample, and the two orders of every code agree within 3.1 µV, so the 20 µV refusal leaves a wide margin. Each run of 729 clocks took 32 to 33 minutes with other simulations on every core.
 
 
+## Orders apart at fast on the extracted core
+
+In the CI run of commit 6eed592 the post script refused the fits at fast on samples 2 and 3, on the extracted integrator1, where a code's two orders read 22.2 and 21.1 µV apart against the 20 µV bound. Samples 1 and 4 at fast came within 19.3 and 19.2 µV, while tt and slow stayed within 6.6 to 11.1 µV. We fitted each code's difference between its orders against the difference of v1 at the starts of its two pairs. At tt and slow the fit leaves at most 5.9 µV. At fast it leaves 13.4 to 19.9 µV, and the widest differences fall on codes whose two pairs start about 85 mV apart in v1, so at fast the reading follows v1 in a way that the linear leak correction does not remove. On the schematic the orders at fast were within 1.2 µV, so the extracted core brings it in. We made two runs from scratch copies, each `make layout` and then `signoff sim signoff/rosense.toml trim_dac --corner fast --samples 2 -j 2`, which runs samples 1 and 2.
+
+| change | sample 1 pair_spread_uv | sample 2 pair_spread_uv | result |
+|---|---|---|---|
+| none (CI run of commit 6eed592) | 19.3 | 22.2 | sample 2 refused |
+| reltol 3e-5 in place of 1e-4 | 20.0 | 18.5 | both met, step_uv 194.9 and 198.8 µV, about twice the CPU time |
+| the extracted coupling of each output to its replica neighbour (outp to replica_fold, 111 fF, outn to reference, 140 fF) moved to vss by hand | 16.3 | 28 codes over 20 µV | sample 2 refused |
+
+The tighter tolerance moves the spread by a few microvolts either way and leaves it at the bound, so it is not the cause. Moving the outputs' couplings to vss makes sample 2 worse, so the two outputs' neighbours in the channel do matter at fast, but balancing them against vss is not the fix. The cause is not found, and the three rows stay in signoff/pending at fast on samples 2 and 3.
+
 ## Failures met
 
 | case | cause | fix |
