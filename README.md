@@ -22,7 +22,7 @@ Both DACs take their charge from one 0.1 V reference. A reference capacitor is c
           │            │
         bias (beta multiplier, start-up, vcmi, vcmo, bias currents)
 
- bs ──► sinc3 (decimate by 64) ──► dout[19:0], valid (48 kS/s)      not built yet
+ bs ──► sinc3 (decimate by 64) ──► dout[19:0], valid (48 kS/s)
 ```
 
 ## Layout
