@@ -16,9 +16,19 @@ def worst(margins: dict[str, float]) -> tuple[str, float]:
     return name, margins[name]
 
 
+def margins(figures: dict[str, float]) -> dict[str, float | str]:
+    """The lower differential and common-mode margin of the two phases, and the phase of the former."""
+    wanted = ["pm_phase1_deg", "pm_phase2_deg", "cm_pm_phase1_deg", "cm_pm_phase2_deg"]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise ValueError(f"lacks {', '.join(missing)}")
+    phase, pm = worst({"1": figures["pm_phase1_deg"], "2": figures["pm_phase2_deg"]})
+    _, cm_pm = worst({"1": figures["cm_pm_phase1_deg"], "2": figures["cm_pm_phase2_deg"]})
+    return {"pm_deg": pm, "cm_pm_deg": cm_pm, "pm_worst_phase": phase}
+
+
 def main() -> int:
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    wanted = ["pm_phase1_deg", "pm_phase2_deg", "cm_pm_phase1_deg", "cm_pm_phase2_deg"]
     try:
         figures = read_figures(log.read_text())
     except OSError as error:
@@ -28,21 +38,15 @@ def main() -> int:
         print(f"margin: {log}: {error}", file=sys.stderr)
         return 1
 
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        print(f"margin: {log} lacks {', '.join(missing)}", file=sys.stderr)
-        return 1
-
     try:
-        phase, pm = worst({"1": figures["pm_phase1_deg"], "2": figures["pm_phase2_deg"]})
-        _, cm_pm = worst({"1": figures["cm_pm_phase1_deg"], "2": figures["cm_pm_phase2_deg"]})
+        result = margins(figures)
     except ValueError as error:
-        print(f"margin: {error}", file=sys.stderr)
+        print(f"margin: {log}: {error}", file=sys.stderr)
         return 1
 
-    print(f"pm_deg = {pm:.6e}")
-    print(f"cm_pm_deg = {cm_pm:.6e}")
-    print(f"pm_worst_phase = {phase}")
+    print(f"pm_deg = {result['pm_deg']:.6e}")
+    print(f"cm_pm_deg = {result['cm_pm_deg']:.6e}")
+    print(f"pm_worst_phase = {result['pm_worst_phase']}")
     return 0
 
 
