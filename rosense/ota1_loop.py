@@ -65,20 +65,22 @@ def subcircuits(text: str) -> dict[str, tuple[list[str], list[str]]]:
             if len(fields) < 2:
                 raise NetlistError("a .subckt without a name")
             name = fields[1].lower()
-            if name in found:
-                raise NetlistError(f"subcircuit {name} is defined twice")
             if any(PARAMETER.match(field) for field in fields[2:]):
                 raise NetlistError(f"subcircuit {name} takes parameters, which are not read")
             current = name
-            found[name] = (fields[2:], [])
+            body = (fields[2:], [])
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(".ends outside a subcircuit")
+            # signoff's netlist repeats a listed cell's subcircuits, which is harmless only if the copies agree
+            if current in found and found[current] != body:
+                raise NetlistError(f"subcircuit {current} is defined twice, differently")
+            found[current] = body
             current = None
         elif current is not None:
             if keyword.startswith("."):
                 raise NetlistError(f"{keyword} inside subcircuit {current} is not read")
-            found[current][1].append(line)
+            body[1].append(line)
     if current is not None:
         raise NetlistError(f"subcircuit {current} has no .ends")
     return found
