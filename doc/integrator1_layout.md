@@ -133,9 +133,42 @@ In the CI run of commit 6eed592, on the extracted core with ota1's wider CMFB sw
 
 signoff/integrator1.toml runs benches/integrator1_trim_dac.sp, which shares the schedule, phases, load and analysis of the modulator's trim_dac deck (benches/trim_dac_body.sp) and feeds the core's bias pins from ideal sources at the bias block's design values, a 10 µA sink on ota1's bias diode and vcmi and vcmo at a fifth and a half of the supply. The bench then holds integrator1 alone, and signoff judges its figures as extracted. `signoff sim signoff/integrator1.toml trim_dac --corner tt --samples 0 -j 1` gave step_uv 190.35 µV, min_step_uv 159.88 µV, range_mv 11.35 mV and inl_uv 28.2 µV, with the two orders within 6.2 µV. With ota1's CMFB switches widened to 4/8 µm (doc/ota_notes.md), `signoff sim signoff/integrator1.toml trim_dac --corner slow,fast --samples 0 -j 2` gave step_uv 188.20 µV at slow and 194.18 µV at fast, min_step_uv 158.79 and 154.36 µV, range_mv 11.26 and 11.46 mV and inl_uv 27.5 and 39.9 µV, with the orders within 6.4 and 9.5 µV, so trim_step is met on the extracted core at both. The INL at fast is over the 30 µV that the trim budget gives it (design review, finding 6), and the row does not bind it.
 
+## ota1's loops in the extracted core
+
+The ota1_ac bench opens ota1's loops at ota1's own ports, in a network of its own, and the drawn core joins those ports inside its wiring. The ota1_loop bench (`python3 -m rosense.ota1_loop`) therefore opens the loops in a copy of the core itself. It takes integrator1 from the netlist that signoff hands the bench, which is the merged extracted netlist unless `--schematic` is given, and flattens it with Magic's names, so that a schematic reads like the extracted netlist (xamp_xcore_tail, xamp_feedback). It then moves the gates of two groups of MOS to nets of their own.
+
+| group | found as | gates moved to |
+|---|---|---|
+| input pair | the MOS whose gate is sump or sumn and whose source is xamp_xcore_tail | loop_gatep, loop_gaten |
+| core's sources | the MOS whose gate is the CMFB control xamp_feedback | loop_control |
+
+Every other line stays as it was, the wiring capacitors of the summing nodes and the control included, so each loop breaks at the gates, a high-impedance point. The copy is refused if it holds other than one input device a side or two source gates, if nothing but the moved gates sits on an old net, or if a net that the bench needs is missing.
+
+benches/ota1_loop.sp runs the measurement of the ota1_ac deck on four instances of the copy, the differential and common-mode loops in phase 1 and phase 2, each with the other loop closed. The switch gates are held at the analysed phase with d = 1, trim code 0 and test low, and the inputs sit at 50 mV. The outputs carry integrator2's sampling gates and capacitors and 30 fF of wire, as in ota1_ac, and the DC paths are those of ota1_ac, 1e12 H from the summing nodes to vcmi and from the control to reference + vout_cm − vcmo, and 1e9 Ω on the bottom plates and integrator2's sampling capacitors. The loop gain comes from Middlebrook's double injection at the break, and rosense/margin.py takes the lower margin of the two phases. The estimated wire loads of the ota1_ac network are left out, since the extracted netlist carries the wiring. signoff/rosense.toml holds the extracted figures to the limits of the locked ota1 rows in its own rows ota1_pm_extracted, ota1_cm_pm_extracted and ota1_gain_extracted (slow only, as ota1_gain).
+
+The figures below are from `make layout` and `signoff sim signoff/rosense.toml ota1_loop --corner tt,slow,fast --samples 0 -j 2` on the merged extracted netlist, beside `signoff sim signoff/rosense.toml ota1_ac --corner C --samples 0 -j 1` at tt and `-j 2` at slow and fast, which runs ota1's schematic. Crossovers are in MHz and margins in degrees.
+
+| figure | tt, ota1_ac | tt, extracted | slow, ota1_ac | slow, extracted | fast, ota1_ac | fast, extracted |
+|---|---|---|---|---|---|---|
+| gain_db | 63.91 | 63.91 | 63.79 | 63.79 | 59.85 | 59.85 |
+| crossover, phase 1 | 14.39 | 11.26 | 15.86 | 12.69 | 11.91 | 9.23 |
+| crossover, phase 2 | 9.02 | 7.72 | 9.28 | 7.96 | 7.65 | 6.49 |
+| pm_phase1_deg | 72.7 | 70.0 | 77.3 | 74.4 | 73.4 | 71.2 |
+| pm_phase2_deg | 80.5 | 76.2 | 83.4 | 78.5 | 80.0 | 76.4 |
+| common-mode crossover, phase 1 | 5.84 | 3.52 | 5.52 | 3.44 | 5.63 | 3.33 |
+| common-mode crossover, phase 2 | 1.13 | 0.85 | 1.10 | 0.84 | 1.10 | 0.81 |
+| cm_pm_phase1_deg | 85.7 | 87.5 | 84.0 | 84.0 | 85.3 | 87.4 |
+| cm_pm_phase2_deg | 96.1 | 96.6 | 98.4 | 99.0 | 94.8 | 95.1 |
+
+Every extracted margin meets its limit, the lowest being 70.0 degrees differential in phase 1 at tt and 84.0 degrees common-mode in phase 1 at slow. The extracted core loses 2 to 5 degrees of differential margin, and its crossovers fall by 14 to 23 % differential and 24 to 41 % common-mode. The phase-2 crossover at fast is 6.49 MHz against the 5.3 MHz that settling needs (OTA notes, section Design failures), so the wiring takes most of the spare bandwidth there. The dr bench reads the phase-2 crossover from ota1_ac, which is 16 to 18 % higher than the extracted core's.
+
+To check the method, `signoff sim signoff/rosense.toml ota1_loop --corner tt --schematic --samples 0 -j 1` and the same at slow and fast with `-j 2` ran the bench on the schematic of integrator1. Every margin came within 0.5 degrees of ota1_ac, the differential crossovers within 1.1 % and the common-mode ones within 4 %, the rest being the ota1_ac network's lumped capacitors and estimated wire loads.
+
+In a scratch copy of the tt run with every wiring capacitor dropped from the opened core, the crossovers came back to 14.20 and 8.99 MHz differential and 5.95 and 1.17 MHz common-mode, and the margins read 69.5 and 78.2 degrees differential and 85.4 and 96.3 degrees common-mode. The wiring therefore sets the lower crossovers, while about 3 degrees of phase-1 margin and 2 of phase-2 margin go with the device lines of the extracted netlist, whose diffusion areas and perimeters differ from the schematic's, the input pair's for example 391.68 µm² a diffusion against 222.48 and 218.88 µm². We have not split that loss further. Dropping the wiring of the summing nodes, of the outputs or of the control alone moved no margin by more than 2.5 degrees.
+
 ## Not done
 
-- ota1_ac runs ota1's schematic. The bench opens ota1's differential loop between the summing nodes and the input pair's gates, and its common-mode loop between the core and the CMFB network, and the extracted core joins both inside its wiring, with no port to open them at.
+- ota1_ac runs ota1's schematic, and its locked rows judge that. The extracted core's margins come from ota1_loop and its own rows, above, which have not yet run in CI.
 - The modulator's trim_dac and dc benches ran on the extracted core at tt only, outside CI.
 - No LEF, no density fill and no antenna check.
 - The floorplan keeps its single transistor row, so nearly half the cell, above ota1 and to the right of the capacitors, is empty. A second row, mirrored above the channel to the right of the capacitors, would take about a third off the area. Its risers would have to cross the channel on Metal4, clear of the capacitors' via stacks.
