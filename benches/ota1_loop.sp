@@ -8,10 +8,10 @@ ota1 loop gain inside integrator1 in phase 1 and phase 2
 
 * SECOND INTEGRATOR'S SAMPLING GATES
 .subckt next_stage vdd output p1 p1_b
-xwire output 0 cparasitic c=30f
-xgate_n next p1 output 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwire output 0 cparasitic c=30f $ the top level's wire from integrator1 to integrator2
+xgate_n next p1 output 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ integrator2's sampling gate
 xgate_p next p1_b output vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xnext next 0 cap_cmim w=18.2u l=18.2u
+xnext next 0 cap_cmim w=18.2u l=18.2u $ C2s, 0.50 pF
 * bench-only DC path for phase 2, where the gate is open
 rnext next 0 1e9
 .ends next_stage

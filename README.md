@@ -27,7 +27,7 @@ Both DACs take their charge from one 0.1 V reference. A reference capacitor is c
 
 ## Layout
 
-The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and ota1, is drawn by layout/integrator1.py from the kit's PCells, and `make layout` builds it, runs the kit's DRC and extracts it (doc/integrator1_layout.md). CI rebuilds it from the script. signoff/integrator1.toml judges its DRC, its match with the schematic and the trim DAC's step on the extracted core alone, with its bias pins on ideal sources, and signoff/rosense.toml runs the extracted core in every whole-modulator bench and in trim_dac (doc/integrator1_layout.md). The picture is generated from the GDS by layout/picture.py.
+The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and ota1, is drawn by layout/integrator1.py from the kit's PCells, and `make layout` builds it, runs the kit's DRC and extracts it (doc/integrator1_layout.md). CI rebuilds it from the script. signoff/integrator1.toml judges its DRC, its match with the schematic and the trim DAC's step on the extracted core alone, with its bias pins on ideal sources, and signoff/rosense.toml runs the extracted core in every whole-modulator bench, in trim_dac and in ota1_loop, which opens ota1's loops inside the core (doc/integrator1_layout.md). The picture is generated from the GDS by layout/picture.py.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
