@@ -7,7 +7,6 @@ from rosense import margin, spice
 from rosense.dr import bench_deck
 from rosense.fingers import is_mos
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCH = "ota1_loop.sp"
 CELL = "integrator1"
 OPENED = "integrator1_open"
