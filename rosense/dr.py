@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from rosense import model, noise, spectrum, spice
+from rosense import model, noise, ota1_loop, spectrum, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUTS = 4096
@@ -118,12 +118,17 @@ def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
     decks = {
         "capacitors": capacitor_deck(header, groups),
         "ota1_swing": bench_deck("ota1_swing.sp", header, netlist, ["set numdgt=15", "wrdata ota1_swing.txt output"]),
-        "ota1_ac": bench_deck("ota1_ac.sp", header, netlist),
         "ota1_noise": bench_deck("ota1_noise.sp", header, netlist),
     }
+    loop_folder = workdir / "ota1_loop"
+    loop_folder.mkdir(parents=True, exist_ok=True)
     # at most two simulations at a time
     with ThreadPoolExecutor(2) as pool:
+        # ota1's crossovers come from its loops opened inside integrator1 as simulated,
+        # extracted where the cell has a layout, since the wiring lowers them
+        loop = pool.submit(ota1_loop.run, loop_folder, header, netlist)
         logs = dict(zip(decks, pool.map(lambda item: simulate(workdir, *item), decks.items())))
+        ac = loop.result()
 
     printed = spice.read_figures(logs["capacitors"])
     capacitance = {}
@@ -132,7 +137,6 @@ def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
             raise spice.SimulationError(f"the capacitor deck gives no c_{name}")
         capacitance[name] = printed[f"c_{name}"]
 
-    ac = spice.read_figures(logs["ota1_ac"])
     noise_printed = spice.read_figures(logs["ota1_noise"])
     for name, figures in (("crossover_phase1_mhz", ac), ("crossover_phase2_mhz", ac), ("referral_factor", noise_printed)):
         if name not in figures:
@@ -179,7 +183,7 @@ def main() -> int:
         tone = FULL_SCALE_V * 10 ** (TONE_DBFS / 20)
         outputs = measure(binary, parameter_file, workdir, values, FULL_SCALE_V, SIGNAL_BIN, tone, TONE_BIN)
         result = spectrum.dynamic_range(outputs, SIGNAL_BIN, TONE_BIN, 1, OUTPUTS // 2)
-    except (spice.SimulationError, spectrum.SpectrumError, OSError) as failure:
+    except (spice.SimulationError, spectrum.SpectrumError, ota1_loop.NetlistError, OSError) as failure:
         print(f"dr: {failure}", file=sys.stderr)
         return 1
 

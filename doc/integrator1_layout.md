@@ -160,7 +160,7 @@ The figures below are from `make layout` and `signoff sim signoff/rosense.toml o
 | cm_pm_phase1_deg | 85.7 | 87.5 | 84.0 | 84.0 | 85.3 | 87.4 |
 | cm_pm_phase2_deg | 96.1 | 96.6 | 98.4 | 99.0 | 94.8 | 95.1 |
 
-Every extracted margin meets its limit, the lowest being 70.0 degrees differential in phase 1 at tt and 84.0 degrees common-mode in phase 1 at slow. The extracted core loses 2 to 5 degrees of differential margin, and its crossovers fall by 14 to 23 % differential and 24 to 41 % common-mode. The phase-2 crossover at fast is 6.49 MHz against the 5.3 MHz that settling needs (OTA notes, section Design failures), so the wiring takes most of the spare bandwidth there. The dr bench reads the phase-2 crossover from ota1_ac, which is 16 to 18 % higher than the extracted core's.
+Every extracted margin meets its limit, the lowest being 70.0 degrees differential in phase 1 at tt and 84.0 degrees common-mode in phase 1 at slow. The extracted core loses 2 to 5 degrees of differential margin, and its crossovers fall by 14 to 23 % differential and 24 to 41 % common-mode. The phase-2 crossover at fast is 6.49 MHz against the 5.3 MHz that settling needs (OTA notes, section Design failures), so the wiring takes most of the spare bandwidth there. The dr bench read its crossovers from ota1_ac, 16 to 18 % higher than the extracted core's, so it now runs the ota1_loop deck for them. With it `signoff sim signoff/rosense.toml dr --corner tt --samples 0 -j 1` read crossovers of 11.255 and 7.717 MHz and dr_db 70.057 dB, against 69.961 dB with the crossovers of ota1_ac, since the narrower phase-2 crossover samples less of ota1's white noise.
 
 To check the method, `signoff sim signoff/rosense.toml ota1_loop --corner tt --schematic --samples 0 -j 1` and the same at slow and fast with `-j 2` ran the bench on the schematic of integrator1. Every margin came within 0.5 degrees of ota1_ac, the differential crossovers within 1.1 % and the common-mode ones within 4 %, the rest being the ota1_ac network's lumped capacitors and estimated wire loads.
 

@@ -32,7 +32,7 @@ The dr bench (rosense/dr.py) runs these simulations at the corner through the co
 | C2s, C2r, Ci2 | the same from circuits/integrator2.sp |
 | Ctop − Cs − Cr1 | the ota1_noise bench's referral factor times its lumped Cs, less its lumped Cs and Cr1 |
 | h(v), offset | the open-loop DC sweep of benches/ota1_swing.sp, on a 1 mV grid of output over the part where the output rises with the input, at most ±0.5 V |
-| ε1, ε2 | exp(−2π f_c t) with the loop crossovers f_c of benches/ota1_ac.sp in phase 1 and phase 2, and t = 140 ns, the architecture's shortest phase at slow |
+| ε1, ε2 | exp(−2π f_c t) with ota1's loop crossovers f_c in phase 1 and phase 2 from the ota1_loop bench's deck (rosense/ota1_loop.py), which opens the loops inside integrator1 as simulated, extracted where it has a layout, and t = 140 ns, the architecture's shortest phase at slow |
 | S_w, K | the white and 1/f parts of the fit of benches/ota1_noise.sp (rosense/noise.py) at ota1's input |
 | temperature, vref | the corner |
 
@@ -40,7 +40,7 @@ The dr bench (rosense/dr.py) runs these simulations at the corner through the co
 
 The bench runs the model for 16 + 4,096 outputs plus the sinc3 taps, with a 50 mV sine in bin 85 (996.1 Hz) and a −60 dBFS tone in bin 263 (3,082 Hz). The bits are weighted with the sinc3 taps of rosense/sinc3.py and decimated by 64. rosense/spectrum.py removes the mean, applies a Hann window and takes the one-sided power of each bin. dr_db is the signal's power (its bin and one on each side) against the noise from bin 1 (11.7 Hz) to bin 2,048 (24 kHz), leaving out the signal and tone bins with one bin of leakage each, and scaled up for the bins left out. Harmonics stay in the noise. A tone that reads more than 1 dB off −60 dBFS fails the run. A run takes about 75 CPU seconds, most of it in Icarus.
 
-`signoff sim signoff/rosense.toml dr --corner C --samples 0 -j 1 --out build/dr_C`, with integrator1 extracted and ota1 on its schematic, gave the following.
+`signoff sim signoff/rosense.toml dr --corner C --samples 0 -j 1 --out build/dr_C`, with integrator1 extracted, ota1's crossovers from ota1_ac on its schematic and the core before ota1's wider CMFB switches, gave the following. With the crossovers from the extracted core (ota1_loop) the same command gave 11.255 and 7.717 MHz and dr_db 70.057 dB at tt, and the other corners were not rerun outside CI.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
