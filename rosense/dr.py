@@ -87,16 +87,6 @@ def capacitor_deck(header: str, groups: dict[str, list[tuple[float, float]]]) ->
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(bench: str, header: str, netlist: str, extra: list[str] = ()) -> str:
-    """A plain bench deck with the corner's header and cells, and lines added before .endc."""
-    text = (ROOT / "benches" / bench).read_text()
-    title, _, body = text.partition("\n")
-    if ".endc" not in body:
-        raise spice.SimulationError(f"{bench} has no .endc")
-    body = body.replace(".endc", "\n".join([*extra, ".endc"]), 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
-
-
 def simulate(workdir: pathlib.Path, name: str, text: str) -> str:
     folder = workdir / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -117,8 +107,8 @@ def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
 
     decks = {
         "capacitors": capacitor_deck(header, groups),
-        "ota1_swing": bench_deck("ota1_swing.sp", header, netlist, ["set numdgt=15", "wrdata ota1_swing.txt output"]),
-        "ota1_noise": bench_deck("ota1_noise.sp", header, netlist),
+        "ota1_swing": spice.bench_deck("ota1_swing.sp", header, netlist, ["set numdgt=15", "wrdata ota1_swing.txt output"]),
+        "ota1_noise": spice.bench_deck("ota1_noise.sp", header, netlist),
     }
     loop_folder = workdir / "ota1_loop"
     loop_folder.mkdir(parents=True, exist_ok=True)

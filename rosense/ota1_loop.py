@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 from rosense import margin, spice
-from rosense.dr import bench_deck
 from rosense.fingers import is_mos
 
 BENCH = "ota1_loop.sp"
@@ -192,7 +191,7 @@ def run(workdir: Path, header: str, netlist: str) -> dict[str, float]:
     opened = workdir / f"{OPENED}.sp"
     opened.write_text(open_loops(Path(netlist).read_text()))
     deck = workdir / BENCH
-    deck.write_text(bench_deck(BENCH, header, str(opened.resolve())))
+    deck.write_text(spice.bench_deck(BENCH, header, str(opened.resolve())))
     figures = spice.read_figures(spice.run(deck, workdir, workdir / "ota1_loop.log"))
     missing = [name for name in FIGURES if name not in figures]
     if missing:

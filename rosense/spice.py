@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 class SimulationError(RuntimeError):
     pass
@@ -147,3 +149,13 @@ def run(deck_path, workdir, log_path, timeout_s=3600) -> str:
         if match:
             raise SimulationError(f"{deck_path.name}: log reports '{match.group(0)}', see {log_path}")
     return text
+
+
+def bench_deck(bench: str, header: str, netlist: str, extra: list[str] = ()) -> str:
+    """A plain bench deck with the corner's header and cells, and lines added before .endc."""
+    text = (ROOT / "benches" / bench).read_text()
+    title, _, body = text.partition("\n")
+    if ".endc" not in body:
+        raise SimulationError(f"{bench} has no .endc")
+    body = body.replace(".endc", "\n".join([*extra, ".endc"]), 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
