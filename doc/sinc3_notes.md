@@ -40,29 +40,29 @@ Before it hands a stream over, rosense/streams.py fits a DC term and a 5 kHz sin
 |---|---|---|
 | `dc-0.80` | −0.7989 | −0.0006 |
 | `dc-0.50` | −0.5002 | −0.0014 |
-| `dc-0.10` | −0.1020 | −0.0028 |
+| `dc-0.10` | −0.0996 | +0.0002 |
 | `dc+0.00` | +0.0025 | +0.0030 |
 | `dc+0.05` | +0.0485 | −0.0017 |
-| `dc+0.37` | +0.3716 | +0.0029 |
+| `dc+0.37` | +0.3716 | +0.0028 |
 | `dc+0.70` | +0.6969 | −0.0020 |
 | `dc-0.30` | −0.2987 | +0.0008 |
-| `tone` | −0.0002 | +0.4994 |
+| `tone` | +0.0002 | +0.4986 |
 | `dc+0.80` | +0.7993 | +0.0006 |
 
 ### Model parameters
 
 The sinc3 bench has no corner and needs no SPICE, so it runs the model with the parameter file of a dr run at tt, kept as model/parameters_tt.txt. Its first line says that it is generated and by which command. `make model-parameters` remakes it. It runs `make layout`, then the dr bench at tt on the extracted integrator1 (`signoff sim signoff/rosense.toml dr --corner tt --samples 0 --out build/model_parameters`), and then `python3 -m rosense.streams parameters build/model_parameters/spec/dr/tt model/parameters_tt.txt`, which checks that the run's file reads and has a gain table and writes it under the line. The model and rosense/model.py take a line that starts with # as a comment. The file should be remade whenever ota1, integrator1, integrator2 or the model's parameters change.
 
-The kept file comes from such a run on the extracted integrator1 with ota1 on its schematic. That run gave the following.
+The kept file comes from such a run on the extracted integrator1, with ota1's crossovers from its loops opened inside the extracted core (ota1_loop) and its noise and DC sweep from its schematic. That run gave the following.
 
 | figure | value |
 |---|---|
 | Cs, Cr1, Ci1 | 6.002, 2.401, 6.002 pF |
 | C2s, C2r, Ci2 | 0.4998, 0.4011, 1.0026 pF |
 | full scale (2 vref Cr1/Cs) | 80.0 mV |
-| crossover, phase 1 and phase 2 | 14.391, 9.024 MHz |
+| crossover, phase 1 and phase 2 | 11.255, 7.717 MHz |
 | ota1 white noise at its input | 9.764 nV/√Hz |
-| dr_db | 69.961 dB |
+| dr_db | 70.057 dB |
 
 ## Reset test
 
