@@ -6,8 +6,8 @@ DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 .PHONY: typ corners trim test model blocks ota1-offset crossings gds layout sinc3 flow datasheet signoff clean
 
-# signoff sim also judges model_agreement on the dc runs and fails it until the
-# model exists, so its exit status is not the verdict on function_typ.
+# signoff sim also judges model_agreement on the dc runs, so its exit status is
+# not the verdict on function_typ alone.
 typ:
 	mkdir -p build
 	$(SIM) dc --corner tt --samples 0 --out build/typ | tee build/typ.log

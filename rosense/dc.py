@@ -1,9 +1,16 @@
 import math
 import os
+import pathlib
 import sys
 
-from rosense import modulator, reference, spice
+from rosense import charge, dr, model, modulator, reference, sinc3, spice
 from rosense.settle import Unsettled
+
+WINDOW_CLOCKS = sinc3.WINDOW
+# The transistors' transient is noiseless, so the model runs without its noise
+# sources. With them, one window would differ by the model's noise alone, which
+# no transistor run shares and no seed makes a model error.
+SILENT = ("ktc_sigma", "white_sigma", "flicker")
 
 
 def error(output: float, vin: float) -> float:
@@ -12,6 +19,37 @@ def error(output: float, vin: float) -> float:
     if not math.isfinite(difference):
         raise ValueError(f"output {output} or input {vin} is not a number")
     return abs(difference)
+
+
+def model_difference(model_output: float, transistor_output: float) -> float:
+    """Magnitude of the model's decimated output minus the transistors', so an error of either sign fails a max limit."""
+    difference = model_output - transistor_output
+    if not math.isfinite(difference):
+        raise ValueError(f"model output {model_output} or transistor output {transistor_output} is not a number")
+    return abs(difference)
+
+
+def model_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vdd: float, vref: float):
+    """The model's parameters at this corner, its full scale from integrator1's own charge a clock, noise off."""
+    values, table_start, table, *_ = dr.block_parameters(workdir, header, netlist, temp, vref)
+    transfer = charge.measure(workdir, header, netlist, vdd, vref)
+    values = dict(values, full_scale=transfer.full_scale)
+    for name in SILENT:
+        values[name] = 0.0
+    return values, table_start, table, transfer
+
+
+def model_output(workdir: pathlib.Path, vin: float, start: int, vdd: float, vref: float) -> tuple[float, charge.Transfer]:
+    """The model's decimated output over the same window as the transistors', decoded with the same full scale."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    values, table_start, table, transfer = model_parameters(
+        workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        float(os.environ["SIGNOFF_TEMP"]), vdd, vref)
+    parameter_file = workdir / "model_parameters.txt"
+    model.write_parameters(parameter_file, values, table_start, table)
+    binary = model.compile_model(workdir)
+    bits = model.run(binary, parameter_file, workdir / "bits.txt", start + WINDOW_CLOCKS, dr.SEED, dc=vin)
+    return sinc3.decode(bits[start:], modulator.full_scale(vref)), transfer
 
 
 def main() -> int:
@@ -44,6 +82,20 @@ def main() -> int:
     print(f"cpu_s_per_clock = {cost['seconds'] / clocks:.3f}")
     print(f"points_per_clock = {cost['points'] / clocks:.1f}")
     print(f"iterations_per_clock = {cost['iterations'] / clocks:.1f}")
+
+    # MODEL AT THE SAME INPUT
+    # A model failure leaves model_diff_uv unprinted, which fails model_agreement,
+    # and exits 0, so that the transistor figures above are still judged.
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    try:
+        model_volts, transfer = model_output(workdir, vin, start, vdd, vref)
+        difference = model_difference(model_volts, output)
+    except (spice.SimulationError, charge.ChargeError, OSError, KeyError, ValueError) as failure:
+        print(f"dc: model: {failure}", file=sys.stderr)
+        return 0
+    print(f"model_full_scale_mv = {transfer.full_scale * 1e3:.5f}")
+    print(f"model_output_mv = {model_volts * 1e3:.6f}")
+    print(f"model_diff_uv = {difference * 1e6:.3f}")
     return 0
 
 

@@ -73,8 +73,8 @@ def judge(found: dict[float, float], maximum: float, inputs: list[float]) -> tup
                      f"limit {maximum:g} mV.")
     else:
         lines.append(f"{ROW} NOT MET: every input needs an error of at most {maximum:g} mV.")
-    lines.append(f"{WAITING} is not judged: it compares the real-number model with these runs, "
-                 "and the model is not built yet.")
+    lines.append(f"{WAITING} is not judged here: signoff sim judges it on the same runs, "
+                 "from the real-number model's output at each input.")
     return met, lines
 
 
