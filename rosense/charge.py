@@ -17,9 +17,9 @@ STROBE = 130e-9
 # Each segment holds an input and a d pattern whose mean balances it, so v1 stays
 # within about 120 mV of where it started while the reference and the input both move charge.
 SEGMENTS = [
-    (0.0, [1, 0], 16),
-    (0.04, [1, 0, 1, 1], 24),
-    (-0.04, [0, 1, 0, 0], 24),
+    (0.0, [1, 0], 8),
+    (0.04, [1, 0, 1, 1], 16),
+    (-0.04, [0, 1, 0, 0], 16),
 ]
 SWING = 0.3
 RESIDUAL = 100e-6
@@ -107,7 +107,7 @@ def deck(header: str, netlist: str, vdd: float, vref: float) -> str:
     lines += modulator.pin_source("d", [(time, level) for time, _, level in changes])
     lines += modulator.pin_source("d_b", [(time, 1 - level) for time, _, level in changes])
 
-    lines += modulator.step_window()
+    lines += modulator.step_window(decision=False)
 
     # DEVICES UNDER TEST
     # The bias block, clock generator and first integrator as circuits/rosense.sp joins them.

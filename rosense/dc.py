@@ -33,7 +33,9 @@ def model_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
     """The model's parameters at this corner, its full scale from integrator1's own charge a clock, noise off."""
     values, table_start, table, *_ = dr.block_parameters(workdir, header, netlist, temp, vref)
     transfer = charge.measure(workdir, header, netlist, vdd, vref)
-    values = dict(values, full_scale=transfer.full_scale)
+    # The core's constant charge a clock holds ota1's offset and the switches' charge
+    # injection, so it takes the place of the offset of ota1's DC sweep.
+    values = dict(values, full_scale=transfer.full_scale, offset=transfer.offset / values["referral"])
     for name in SILENT:
         values[name] = 0.0
     return values, table_start, table, transfer

@@ -56,12 +56,13 @@ def pin_source(name: str, levels: list[tuple[float, int]]) -> list[str]:
             f"r{name} {name}_src {name} {SOURCE_OHMS}"]
 
 
-def step_window() -> list[str]:
+def step_window(decision: bool = True) -> list[str]:
     """Two unconnected capacitors driven in quadrature inside each window.
 
     ngspice has no time-varying maximum step, but its truncation control keeps the
     step near half a nanosecond while these sines run. Their envelope ramps over
-    1 ns so that the window's own ends are no edge.
+    1 ns so that the window's own ends are no edge. A deck without the comparator
+    leaves out the decision window.
     """
     since = f"(time - {RAMP - WINDOW_LEAD:.6e})"
     phase = f"({since} - floor({since} / {PERIOD / 2:.6e}) * {PERIOD / 2:.6e})"
@@ -70,6 +71,8 @@ def step_window() -> list[str]:
     for name, wave in (("sine", "sin"), ("cosine", "cos")):
         lines.append(f"bwindow_{name} window_{name} 0 v = {envelope} * {wave}({2 * 3.141592653589793 * WINDOW_HZ:.9e} * time)")
         lines.append(f"cwindow_{name} window_{name} 0 1p")
+    if not decision:
+        return lines
     # DECISION WINDOW
     since = f"(time - {RAMP + DECISION_START:.6e})"
     phase = f"({since} - floor({since} / {PERIOD:.6e}) * {PERIOD:.6e})"
