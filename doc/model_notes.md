@@ -35,6 +35,7 @@ The dr bench (rosense/dr.py) runs these simulations at the corner through the co
 | ε1, ε2 | exp(−2π f_c t) with the loop crossovers f_c of benches/ota1_ac.sp in phase 1 and phase 2, and t = 140 ns, the architecture's shortest phase at slow |
 | S_w, K | the white and 1/f parts of the fit of benches/ota1_noise.sp (rosense/noise.py) at ota1's input |
 | temperature, vref | the corner |
+| FS and offset, in the dc bench | integrator1's step a clock from rosense/charge.py (section Agreement with the transistors); the dr bench takes FS = 2 vref Cr1/Cs and the sweep's offset |
 
 ## Dynamic range
 
@@ -84,9 +85,51 @@ The spectrum's peak bin reads −31.8 dBFS, since a Hann window leaves two third
 
 At 0 dBFS the 5 kHz sine reads 69.29 dB, against 69.88 dB for the 1 kHz sine with its tone in the dr bench. We have not traced the difference, which may be distortion or the seed.
 
+## Agreement with the transistors
+
+The dc bench (rosense/dc.py) runs the whole modulator on transistors at one DC input, with integrator1 extracted and the other blocks on their schematics, for 64 clocks of start-up and a 256-clock window. It then runs the model at the same input and corner over the same clocks. Both bitstreams are weighted with the sinc3 taps over the window's last 190 clocks and decoded with the same nominal scale, 2 vref · 4/10 = 80 mV, so the two outputs differ only where the bitstreams do. model_diff_uv is the magnitude of the model's output minus the transistors', and the row model_agreement holds it to 150 µV.
+
+The model runs without its noise sources here. The transistors' transient is noiseless, so with noise one window would differ by the model's noise alone, which no seed turns into a model error.
+
+The model takes its parameters from the dr bench's block runs at the corner (section Parameters and their sources), with two taken from a further block run, since the capacitor ratio alone leaves the model's output up to about 750 µV off the extracted core's at ±45 mV.
+
+### Full scale and offset from the core's charge
+
+rosense/charge.py runs integrator1 from the netlist that the bench is given, with the bias block and clock generator at the corner, the input and d from sources through 50 Ω, and integrator2's sampling network as the load with its summing nodes held at vcmi. After the 64-clock start-up, which the settling check must pass, it holds three segments.
+
+| segment | input | d pattern | clocks |
+|---|---|---|---|
+| 1 | 0 mV | 1 0 | 8 |
+| 2 | +40 mV | 1 0 1 1 | 16 |
+| 3 | −40 mV | 0 1 0 0 | 16 |
+
+Each pattern balances its input, so v1 stays within about 120 mV of where it started. A least-squares fit of v1 late in phase 1 gives the step of every clock as v1[n+1] − v1[n] = g vin − r y + k v1 + c, where y is ±1. The term k takes up ota1's finite-gain leak, so g and r are the input's and the reference's steps at v1 = 0. The model's full scale is r/g, the input that one decision balances. Its offset is −c/g referred to ota1's input (divided by Ctop/Cs), and it replaces the DC sweep's offset, since c holds ota1's offset as well as the charge that the switches inject. The model's own h(v) still carries the finite gain. The run takes about 5.3 CPU minutes at tt.
+
+| figure | tt, schematic | tt, extracted | slow, extracted |
+|---|---|---|---|
+| input step g | 0.99514 | 0.99498 | 0.99579 |
+| reference step r (mV) | 79.605 | 78.287 | 78.568 |
+| full scale r/g (mV) | 79.994 | 78.682 | 78.900 |
+| offset −c/g (µV) | 0.0 | −23.8 | −30.3 |
+| residual a clock (µV) | 0.3 | 4.0 | 11.3 |
+
+On the schematic the full scale is the capacitor ratio's 80 mV. The extracted wiring takes 1.66 % off the reference's step and leaves the input's within 0.02 %, which is the 1.0 to 1.5 % by which the transistors read high. We have not traced which coupling of the DAC plates does it. The schematic column and the slow column come from the same code run outside the bench (`python3 -c` on rosense.charge.measure with the header and cells of a signoff run), the tt extracted column from the bench's run below.
+
+### Results
+
+`signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1 --out build/agreement_tt` gave the figures below. The transistor side is the extracted integrator1 and the model side the real-number model.
+
+| corner | vin | output_mv, transistors | model_output_mv | model_diff_uv |
+|---|---|---|---|---|
+| tt | +45 mV | 45.698242 | 45.693 | 5.49 |
+
+We also ran the model alone at tt with the parameters of that run against the transistor outputs of the CI run of commit 6eed592 (scratch, not through the bench). The differences were +2.4, −6.1, −1.8, −1.8 and −5.5 µV at −45, −20, 0, +20 and +45 mV. With the capacitor ratio's full scale and the sweep's offset, the same comparison gave +731, +313, −25, −358 and −784 µV.
+
+The charge run adds about a quarter to a dc run's CPU time, about 5.3 CPU minutes to the 27 that the transistors took beside other runs here. The dr bench still takes its full scale from the capacitor ratio and its offset from the sweep.
+
 ## Not done
 
-- model_agreement (dc.model_diff_uv) is not built, so the dc bench does not yet run the model.
+- model_agreement has been run through the bench at tt and +45 mV only, and the model side alone at the other inputs at tt. Slow and fast have not been run through the bench.
 - The planted sampling-capacitor slip (Cs at a tenth of its area in the schematic and the layout) is not written.
 - ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
 - The sinc3 bench still drives its streams from its own ideal loop, not from the model.
