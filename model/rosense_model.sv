@@ -14,6 +14,7 @@ module rosense_model;
   real b2;                    // 2 vref C2r / Ci2, V
   real settle1;               // ota1's unsettled fraction at the end of phase 1
   real settle2;               // and at the end of phase 2
+  real leak;                  // v1's change a clock for each volt of v1, beyond ota1's finite gain
   real offset;                // ota1's input offset, V
   real ktc_sigma;             // kT/C noise a sample at the modulator input, V
   real white_sigma;           // ota1's sampled white noise a sample at its input, V
@@ -91,6 +92,7 @@ module rosense_model;
         "b2":                   b2 = value;
         "settle1":              settle1 = value;
         "settle2":              settle2 = value;
+        "leak":                 leak = value;
         "offset":               offset = value;
         "ktc_sigma":            ktc_sigma = value;
         "white_sigma":          white_sigma = value;
@@ -179,7 +181,7 @@ module rosense_model;
       // plates take from the integrated charge.
       ota1_input = offset + white_sigma * gauss(WHITE) + next_flicker();
       drive = a1 * (vin - full_scale * y - referral * ota1_input) * (1.0 - settle2);
-      target = v1 + hold_input(v1) + drive;
+      target = v1 + hold_input(v1) + drive + leak * v1;
       v1_next = target;
       for (int k = 0; k < 4; k++)
         v1_next = target - hold_input(v1_next) * (1.0 + top_over_integrating);

@@ -29,6 +29,17 @@ def model_difference(model_output: float, transistor_output: float) -> float:
     return abs(difference)
 
 
+def extra_leak(transfer: charge.Transfer, values: dict, slope: float) -> float:
+    """The model's leak a clock beyond its finite gain, so that its leak over its drive is the core's.
+
+    With a gain table of slope s at zero the model's step a clock is
+    (drive - T s v1 + leak v1) / (1 + (1 + T) s), T the top-plate capacitance over
+    Ci1, and its drive is a1 (1 - settle2) times the input less the feedback.
+    """
+    drive = values["a1"] * (1 - values["settle2"])
+    return values["top_over_integrating"] * slope + transfer.leak * drive / transfer.gain
+
+
 def model_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vdd: float, vref: float):
     """The model's parameters at this corner, its full scale from integrator1's own charge a clock, noise off."""
     values, table_start, table, *_ = dr.block_parameters(workdir, header, netlist, temp, vref)
@@ -36,6 +47,7 @@ def model_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
     # The core's constant charge a clock holds ota1's offset and the switches' charge
     # injection, so it takes the place of the offset of ota1's DC sweep.
     values = dict(values, full_scale=transfer.full_scale, offset=transfer.offset / values["referral"])
+    values["leak"] = extra_leak(transfer, values, model.hold_slope(table_start, table))
     for name in SILENT:
         values[name] = 0.0
     return values, table_start, table, transfer

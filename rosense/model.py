@@ -78,6 +78,7 @@ def parameters(capacitors: dict[str, float], crossover_hz: tuple[float, float], 
         "b2": 2 * vref * capacitors["c2r"] / capacitors["ci2"],
         "settle1": math.exp(-2 * math.pi * crossover_hz[0] * SETTLE_S),
         "settle2": math.exp(-2 * math.pi * crossover_hz[1] * SETTLE_S),
+        "leak": 0.0,
         "offset": offset,
         # both sides, both phases: 4 kT (Cs + Cr1) / Cs^2 at the input
         "ktc_sigma": math.sqrt(4 * BOLTZMANN * kelvin * (cs + cr1)) / cs,
@@ -88,6 +89,18 @@ def parameters(capacitors: dict[str, float], crossover_hz: tuple[float, float], 
         "flicker_high": FLICKER_HZ[1],
         "comparator_offset": 0.0,
     }
+
+
+def hold_slope(table_start: float, table: np.ndarray) -> float:
+    """Slope of the gain table at zero output, the inverse of ota1's small-signal gain there."""
+    table = np.asarray(table, dtype=float)
+    centre = int(round(-table_start / TABLE_STEP))
+    if table.ndim != 1 or not 1 <= centre < len(table) - 1:
+        raise SimulationError(f"the gain table of {table.size} points starting at {table_start} V does not span zero")
+    slope = float((table[centre + 1] - table[centre - 1]) / (2 * TABLE_STEP))
+    if not (math.isfinite(slope) and slope > 0):
+        raise SimulationError(f"the gain table's slope at zero is {slope}")
+    return slope
 
 
 def write_parameters(path, values: dict[str, float], table_start: float, table: np.ndarray) -> None:

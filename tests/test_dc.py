@@ -79,3 +79,16 @@ def test_model_difference_is_printed(monkeypatch, capsys):
     monkeypatch.setattr(dc, "model_output", lambda *args: (0.04572, transfer))
     assert dc.main() == 0
     assert "model_diff_uv = 120.000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("core_leak, expected", [(-0.004, 1.47e-3 - 0.004), (-0.0005, 1.47e-3 - 0.0005)])
+def test_extra_leak_of_both_signs(core_leak, expected):
+    transfer = dc.charge.Transfer(gain=1.0, reference=0.0787, leak=core_leak, constant=0.0, residual=1e-6)
+    values = {"a1": 1.0, "settle2": 0.0, "top_over_integrating": 1.47}
+    assert dc.extra_leak(transfer, values, 1e-3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_extra_leak_follows_the_drive_over_the_core_gain():
+    transfer = dc.charge.Transfer(gain=0.5, reference=0.04, leak=-0.004, constant=0.0, residual=1e-6)
+    values = {"a1": 1.0, "settle2": 0.0, "top_over_integrating": 1.47}
+    assert dc.extra_leak(transfer, values, 0.0) == pytest.approx(-0.008, rel=1e-9)

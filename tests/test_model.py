@@ -102,3 +102,29 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
     binary = model.compile_model(tmp_path)
     with pytest.raises(SimulationError):
         model.run(binary, tmp_path / "parameters.txt", tmp_path / "bits.txt", 100, 1)
+
+
+@pytest.mark.parametrize("leak", [-5e-3, 5e-3])
+def test_quiet_model_with_a_leak(tmp_path, leak):
+    values = model.parameters(CAPACITORS, (14e6, 9e6), 1e-30, 1e-30, 0.0, 27.0, 0.1)
+    values.update(ktc_sigma=0.0, white_sigma=0.0, leak=leak)
+    offset, start, table = model.gain_table(*sweep(gain=1e5, offset=0.0))
+    model.write_parameters(tmp_path / "parameters.txt", values, start, table)
+    binary = model.compile_model(tmp_path)
+    bits = model.run(binary, tmp_path / "parameters.txt", tmp_path / "bits.txt", 2048, 1, dc=-0.03)
+    # v1 holds (b2 / a2) of the mean decision, so the leak balances part of the input
+    carried = values["b2"] / values["a2"]
+    expected = -0.03 * values["a1"] * values["full_scale"] / (values["a1"] * values["full_scale"] - leak * carried)
+    assert model.decimate(bits, values["full_scale"])[-1] == pytest.approx(expected, abs=20e-6)
+
+
+def test_hold_slope_is_the_inverse_gain():
+    offset, start, table = model.gain_table(*sweep(gain=1000.0, offset=0.0))
+    assert model.hold_slope(start, table) == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, table", [(0.01, np.linspace(0, 1e-3, 100)), (-0.05, -np.linspace(-1e-4, 1e-4, 101)),
+                                          (-0.05, np.full(101, np.nan))])
+def test_hold_slope_refuses_a_garbled_table(start, table):
+    with pytest.raises(SimulationError):
+        model.hold_slope(start, table)
