@@ -105,8 +105,8 @@ def simulate(workdir: pathlib.Path, name: str, text: str) -> str:
     return spice.run(path, folder, folder / f"{name}.log")
 
 
-def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vref: float):
-    """Run the block simulations at this corner and return the model's parameters and gain table."""
+def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vref: float, side_by_side: int = 2):
+    """Run the block simulations at this corner, side_by_side at a time, and return the model's parameters and gain table."""
     sizes1 = subcircuit_capacitors(pathlib.Path(netlist).read_text(), "integrator1", INTEGRATOR1)
     sizes2 = subcircuit_capacitors((ROOT / "circuits" / "integrator2.sp").read_text(), "integrator2", INTEGRATOR2)
     groups = {}
@@ -121,8 +121,7 @@ def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
         "ota1_ac": bench_deck("ota1_ac.sp", header, netlist),
         "ota1_noise": bench_deck("ota1_noise.sp", header, netlist),
     }
-    # at most two simulations at a time
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(side_by_side) as pool:
         logs = dict(zip(decks, pool.map(lambda item: simulate(workdir, *item), decks.items())))
 
     printed = spice.read_figures(logs["capacitors"])
