@@ -10,11 +10,11 @@ Each clock n follows the phases of the circuit. vin is the differential input, y
 |---|---|
 | 1 | Cs samples vin plus the kT/C noise n_kTC. integrator2 samples v1s = v1 (1 − ε1) |
 | 2 | ota1's input carries e = offset + n_white + n_1/f. The transferred step is d = a1 (vin + n_kTC − FS y − (Ctop/Cs) e)(1 − ε2) |
-| 2 | v1' + h(v1')(1 + Ctop/Ci1) = v1 + h(v1) + d, solved by four fixed-point steps |
+| 2 | v1' + h(v1')(1 + Ctop/Ci1) = v1 + h(v1) + d + L v1, solved by four fixed-point steps |
 | 2 | v2' = v2 + a2 v1s − b2 y |
 | gap | y = sign(v2' + comparator offset) |
 
-Here a1 = Cs/Ci1, FS = 2 vref Cr1/Cs, a2 = C2s/Ci2 and b2 = 2 vref C2r/Ci2. Ctop is the capacitance whose top plate switches between vcmi and the summing node (Cs, Cr1, the trim units, wiring and switch junctions). h(v) is the input difference that ota1 needs to hold the differential output v, with its offset removed, so its finite gain as a function of output enters through h (design review, finding 8). The second equation follows from charge conservation on the summing node with the summing-node voltage at h. ota2 is ideal in this first cut.
+Here a1 = Cs/Ci1, FS = 2 vref Cr1/Cs, a2 = C2s/Ci2 and b2 = 2 vref C2r/Ci2. Ctop is the capacitance whose top plate switches between vcmi and the summing node (Cs, Cr1, the trim units, wiring and switch junctions). h(v) is the input difference that ota1 needs to hold the differential output v, with its offset removed, so its finite gain as a function of output enters through h (design review, finding 8). The second equation follows from charge conservation on the summing node with the summing-node voltage at h. L is a further loss of v1 a clock, zero in the dr bench and measured on the core in the dc bench (section Agreement with the transistors). ota2 is ideal in this first cut.
 
 The noise sources are these.
 
@@ -35,7 +35,7 @@ The dr bench (rosense/dr.py) runs these simulations at the corner through the co
 | ε1, ε2 | exp(−2π f_c t) with the loop crossovers f_c of benches/ota1_ac.sp in phase 1 and phase 2, and t = 140 ns, the architecture's shortest phase at slow |
 | S_w, K | the white and 1/f parts of the fit of benches/ota1_noise.sp (rosense/noise.py) at ota1's input |
 | temperature, vref | the corner |
-| FS and offset, in the dc bench | integrator1's step a clock from rosense/charge.py (section Agreement with the transistors); the dr bench takes FS = 2 vref Cr1/Cs and the sweep's offset |
+| FS, offset and L, in the dc bench | integrator1's step a clock from rosense/charge.py (section Agreement with the transistors); the dr bench takes FS = 2 vref Cr1/Cs, the sweep's offset and L = 0 |
 
 ## Dynamic range
 
@@ -91,9 +91,9 @@ The dc bench (rosense/dc.py) runs the whole modulator on transistors at one DC i
 
 The model runs without its noise sources here. The transistors' transient is noiseless, so with noise one window would differ by the model's noise alone, which no seed turns into a model error.
 
-The model takes its parameters from the dr bench's block runs at the corner (section Parameters and their sources), with two taken from a further block run, since the capacitor ratio alone leaves the model's output up to about 750 µV off the extracted core's at ±45 mV.
+The model takes its parameters from the dr bench's block runs at the corner (section Parameters and their sources), run one at a time, and three more from a run of integrator1 alone. With the capacitor ratio's full scale and the sweep's offset its output lay up to 784 µV from the extracted core's at ±45 mV.
 
-### Full scale and offset from the core's charge
+### Full scale, offset and leak from the core's charge
 
 rosense/charge.py runs integrator1 from the netlist that the bench is given, with the bias block and clock generator at the corner, the input and d from sources through 50 Ω, and integrator2's sampling network as the load with its summing nodes held at vcmi. After the 64-clock start-up, which the settling check must pass, it holds three segments.
 
@@ -103,33 +103,54 @@ rosense/charge.py runs integrator1 from the netlist that the bench is given, wit
 | 2 | +40 mV | 1 0 1 1 | 16 |
 | 3 | −40 mV | 0 1 0 0 | 16 |
 
-Each pattern balances its input, so v1 stays within about 120 mV of where it started. A least-squares fit of v1 late in phase 1 gives the step of every clock as v1[n+1] − v1[n] = g vin − r y + k v1 + c, where y is ±1. The term k takes up ota1's finite-gain leak, so g and r are the input's and the reference's steps at v1 = 0. The model's full scale is r/g, the input that one decision balances. Its offset is −c/g referred to ota1's input (divided by Ctop/Cs), and it replaces the DC sweep's offset, since c holds ota1's offset as well as the charge that the switches inject. The model's own h(v) still carries the finite gain. The run takes about 5.3 CPU minutes at tt.
+Each pattern balances its input, so v1 stays within about 120 mV of where it started. A least-squares fit of v1 late in phase 1 gives the step of every clock as v1[n+1] − v1[n] = g vin − r y + k v1 + c, where y is ±1. The term k takes up the loss of v1 a clock, so g and r are the input's and the reference's steps at v1 = 0. The model takes these.
 
-| figure | tt, schematic | tt, extracted | slow, extracted |
-|---|---|---|---|
-| input step g | 0.99514 | 0.99498 | 0.99579 |
-| reference step r (mV) | 79.605 | 78.287 | 78.568 |
-| full scale r/g (mV) | 79.994 | 78.682 | 78.900 |
-| offset −c/g (µV) | 0.0 | −23.8 | −30.3 |
-| residual a clock (µV) | 0.3 | 4.0 | 11.3 |
+- Its full scale is r/g, the input that one decision balances.
+- Its offset is −c/g divided by Ctop/Cs, at ota1's input. It replaces the DC sweep's offset, since c holds ota1's offset as well as the charge that the switches inject.
+- Its leak L makes the model's loss over its drive equal k/g. The model's own h(v) already loses Ctop/Ci1 times the gain table's slope at zero, so L is the rest.
 
-On the schematic the full scale is the capacitor ratio's 80 mV. The extracted wiring takes 1.66 % off the reference's step and leaves the input's within 0.02 %, which is the 1.0 to 1.5 % by which the transistors read high. We have not traced which coupling of the DAC plates does it. The schematic column and the slow column come from the same code run outside the bench (`python3 -c` on rosense.charge.measure with the header and cells of a signoff run), the tt extracted column from the bench's run below.
+The run takes about 5.3 CPU minutes at tt. The columns below come from the bench's runs at tt and slow and, for the schematic and fast, from the same function run outside the bench (rosense.charge.measure with the header of a signoff run at that corner and the cells of the bench's netlist).
+
+| figure | tt, schematic | tt | slow | fast |
+|---|---|---|---|---|
+| input step g | 0.99514 | 0.99498 | 0.99579 | 0.98564 |
+| reference step r (mV) | 79.605 | 78.287 | 78.568 | 77.272 |
+| full scale r/g (mV) | 79.994 | 78.682 | 78.900 | 78.397 |
+| offset −c/g (µV) | 0.0 | −23.8 | −30.3 | +62.5 |
+| loss k | −0.00093 | −0.00086 | −0.00098 | −0.00411 |
+| h's share, Ctop/Ci1 over ota1's gain | 0.00094 | 0.00094 | 0.00095 | 0.00150 |
+| residual a clock (µV) | 0.3 | 4.0 | 11.3 | 17.5 |
+
+On the schematic the full scale is the capacitor ratio's 80 mV. On the extracted core the wiring takes 1.66 % off the reference's step and leaves the input's within 0.02 %, which is the 1.0 to 1.5 % by which the transistors read high. We have not traced which coupling of the DAC plates does it. At tt and slow the loss k is what ota1's DC gain gives, so L is under 0.0001. At fast k is 2.7 times that, and L is −0.00267. We have not found the cause, which the DC sweep does not see.
 
 ### Results
 
-`signoff sim signoff/rosense.toml dc --corner tt --samples 0 --at vin=0.045 -j 1 --out build/agreement_tt` gave the figures below. The transistor side is the extracted integrator1 and the model side the real-number model.
+`signoff sim signoff/rosense.toml dc --corner C --samples 0 --at vin=V -j 1 --out build/agreement_C` gave these figures. The transistor side is the extracted integrator1, the model side the real-number model.
 
 | corner | vin | output_mv, transistors | model_output_mv | model_diff_uv |
 |---|---|---|---|---|
 | tt | +45 mV | 45.698242 | 45.693 | 5.49 |
+| slow | −45 mV | −45.501099 | −45.505 | 4.27 |
 
-We also ran the model alone at tt with the parameters of that run against the transistor outputs of the CI run of commit 6eed592 (scratch, not through the bench). The differences were +2.4, −6.1, −1.8, −1.8 and −5.5 µV at −45, −20, 0, +20 and +45 mV. With the capacitor ratio's full scale and the sweep's offset, the same comparison gave +731, +313, −25, −358 and −784 µV.
+Both runs were made before the model took L, which at tt and slow moves its output by at most 2 µV at these inputs. The transistor outputs equal those of the CI run of commit 6eed592.
 
-The charge run adds about a quarter to a dc run's CPU time, about 5.3 CPU minutes to the 27 that the transistors took beside other runs here. The dr bench still takes its full scale from the capacitor ratio and its offset from the sweep.
+We also ran the model alone with the parameters of these runs and of the fast run of the function above, against the transistor outputs of that CI run. These are scratch figures, not from the bench, and give the model's output minus the transistors' in µV.
+
+| model | −45 mV | −20 mV | 0 mV | +20 mV | +45 mV |
+|---|---|---|---|---|---|
+| tt | −0.6 | −2.4 | −1.8 | +7.9 | −6.7 |
+| slow | +2.4 | −4.3 | 0.0 | +7.3 | +1.8 |
+| fast | −103.8 | −33.6 | +7.9 | +12.8 | +26.2 |
+| fast, L = 0 | −334.5 | −142.2 | +4.3 | +125.7 | +276.5 |
+| tt, capacitor full scale and sweep offset | +731.2 | +313.1 | −25.0 | −358.3 | −784.3 |
+
+At fast the model stays within the 150 µV of model_agreement only with L, and the −45 mV input has the least margin. Its difference from the +45 mV input is not traced.
+
+The charge run adds about a fifth to a dc run's CPU time, 5.3 CPU minutes against the 27 that the transistors took at tt beside other runs here. The dr bench still takes its full scale from the capacitor ratio, its offset from the sweep and no leak.
 
 ## Not done
 
-- model_agreement has been run through the bench at tt and +45 mV only, and the model side alone at the other inputs at tt. Slow and fast have not been run through the bench.
+- model_agreement has been run through the bench at tt and +45 mV and at slow and −45 mV only, and the model side alone at the other inputs and at fast.
 - The planted sampling-capacitor slip (Cs at a tenth of its area in the schematic and the layout) is not written.
 - ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
 - The sinc3 bench still drives its streams from its own ideal loop, not from the model.
