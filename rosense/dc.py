@@ -41,7 +41,7 @@ def extra_leak(transfer: charge.Transfer, values: dict, slope: float) -> float:
 
 
 def model_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vdd: float, vref: float):
-    """The model's parameters at this corner, its full scale from integrator1's own charge a clock, noise off."""
+    """The model's parameters at this corner, its full scale, offset and leak from integrator1's own charge a clock, noise off."""
     # one at a time, since signoff may run several dc points side by side
     values, table_start, table, *_ = dr.block_parameters(workdir, header, netlist, temp, vref, side_by_side=1)
     transfer = charge.measure(workdir, header, netlist, vdd, vref)
