@@ -134,7 +134,7 @@ On the schematic the full scale is the capacitor ratio's 80 mV. On the extracted
 
 Both runs were made before the model took L, which at tt and slow moves its output by at most 2 µV at these inputs. The transistor outputs equal those of the CI run of commit 6eed592.
 
-We also ran the model alone with the parameters of these runs and of the fast run of the function above, against the transistor outputs of that CI run. These are scratch figures, not from the bench, and give the model's output minus the transistors' in µV.
+We also ran the model alone against the transistor outputs of that CI run, with the parameters of these runs at tt and slow and, at fast, of the block runs and charge run outside the bench described above. These are scratch figures, not from the bench, and give the model's output minus the transistors' in µV.
 
 | model | −45 mV | −20 mV | 0 mV | +20 mV | +45 mV |
 |---|---|---|---|---|---|
