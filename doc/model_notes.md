@@ -131,8 +131,9 @@ On the schematic the full scale is the capacitor ratio's 80 mV. On the extracted
 |---|---|---|---|---|
 | tt | +45 mV | 45.698242 | 45.693 | 5.49 |
 | slow | −45 mV | −45.501099 | −45.505 | 4.27 |
+| fast | −45 mV | −45.496826 | −45.601 | 103.76 |
 
-Both runs were made before the model took L, which at tt and slow moves its output by at most 2 µV at these inputs. The transistor outputs equal those of the CI run of commit 6eed592.
+The runs at tt and slow were made before the model took L, which there moves its output by at most 2 µV at these inputs. The fast run has L, and without it the same input gave −334.5 µV in the scratch runs below. All three transistor outputs equal those of the CI run of commit 6eed592.
 
 We also ran the model alone against the transistor outputs of that CI run, with the parameters of these runs at tt and slow and, at fast, of the block runs and charge run outside the bench described above. These are scratch figures, not from the bench, and give the model's output minus the transistors' in µV.
 
@@ -150,7 +151,8 @@ The charge run adds about a fifth to a dc run's CPU time, 5.3 CPU minutes agains
 
 ## Not done
 
-- model_agreement has been run through the bench at tt and +45 mV and at slow and −45 mV only, and the model side alone at the other inputs and at fast.
+- model_agreement has been run through the bench at one input a corner (tt +45 mV, slow and fast −45 mV), and the model side alone at the other inputs.
+- The cause of the fast corner's larger loss of v1 a clock is not found.
 - The planted sampling-capacitor slip (Cs at a tenth of its area in the schematic and the layout) is not written.
 - ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
 - The sinc3 bench still drives its streams from its own ideal loop, not from the model.
