@@ -95,8 +95,8 @@ def simulate(workdir: pathlib.Path, name: str, text: str) -> str:
     return spice.run(path, folder, folder / f"{name}.log")
 
 
-def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vref: float):
-    """Run the block simulations at this corner and return the model's parameters and gain table."""
+def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: float, vref: float, side_by_side: int = 2):
+    """Run the block simulations at this corner, side_by_side at a time, and return the model's parameters and gain table."""
     sizes1 = subcircuit_capacitors(pathlib.Path(netlist).read_text(), "integrator1", INTEGRATOR1)
     sizes2 = subcircuit_capacitors((ROOT / "circuits" / "integrator2.sp").read_text(), "integrator2", INTEGRATOR2)
     groups = {}
@@ -112,8 +112,7 @@ def block_parameters(workdir: pathlib.Path, header: str, netlist: str, temp: flo
     }
     loop_folder = workdir / "ota1_loop"
     loop_folder.mkdir(parents=True, exist_ok=True)
-    # at most two simulations at a time
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(side_by_side) as pool:
         # ota1's crossovers come from its loops opened inside integrator1 as simulated,
         # extracted where the cell has a layout, since the wiring lowers them
         loop = pool.submit(ota1_loop.run, loop_folder, header, netlist)
