@@ -33,23 +33,24 @@ The first integrator, with its sampling network, Cs, Cr1, Ci1, the trim DAC and 
 
 ## Results
 
-The run of `.ci/run` on a fresh clone of commit 6eed592 took 67 minutes on 8 cores and ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for rosense, whose open items all stand in signoff/pending. doc/datasheet.md gives every row's least, typical and greatest figure from that run, with its status and view, and is written by `make datasheet` from the figures recorded under runs/. In that run the whole modulator simulates the extracted integrator1 with the other blocks on their schematics, the dr row comes from the model, and signoff/integrator1.toml judges integrator1 alone, extracted.
+The run of `.ci/run` on a fresh clone of commit 99fc481 took 94 minutes on 8 cores and ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for rosense, whose open items all stand in signoff/pending. Its three planted faults of rosense and the one of integrator1 were all caught. doc/datasheet.md gives every row's least, typical and greatest figure from that run, with its status and view, and is written by `make datasheet` from the figures recorded under runs/. In that run the whole modulator simulates the extracted integrator1 with the other blocks on their schematics, the dr row and the model side of model_agreement come from the model, and signoff/integrator1.toml judges integrator1 alone, extracted. An earlier CI run of commit 6eed592 on a slower machine took 94 minutes where ours took 67, and stopped a dc run at its former 30-minute limit, so the dc runs now have 90 minutes.
 
 | row | figure in that run | status |
 |---|---|---|
 | function_typ, function | 0.025 to 0.698 mV over the fifteen dc runs | met |
 | vref_pattern (own row) | 0.137 to 0.702 % | met |
+| model_agreement | 0 to 90.3 µV over the fifteen dc runs, the largest at fast and −45 mV | met |
 | trim_step, trim_monotonic, trim_range | step 187.3 to 197.6 µV where measured; fast samples 2 and 3 refused by the 20 µV order check | open (signoff/pending) |
 | trim_step, integrator1 alone, extracted | 188.2 to 194.2 µV at tt, slow and fast | met |
 | offset_trimmed, offset_drift | no figure, the trim runs stop at their one-minute limit | open (signoff/pending, simulation_cost) |
-| dr (model) | 68.7 to 70.4 dB | met; dr_stretch (72 dB) missed |
-| model_agreement | not built | open (signoff/pending) |
-| sinc3_bench, sinc3_checked | 0 failures, 251 outputs checked | met |
+| ota1 margins inside the extracted integrator1 (own rows) | 70.0 degrees differential, 84.0 degrees common mode at the least, 63.8 dB at slow | met |
+| dr (model) | 68.9 to 70.5 dB | met; dr_stretch (72 dB) missed |
+| sinc3_bench, sinc3_checked | 0 failures, 251 outputs checked, on the model's bitstreams | met |
 | flow_slack, flow_route | 0.123 ns, 0 violations | met |
 
 ## Simulation cost
 
-Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges all fall, and uses 2 ns between (doc/modulator_notes.md). Each run opens its window after 64 clocks of start-up. The dc bench prints each run's CPU seconds and accepted time points per clock. The dc runs also hold the step near 0.1 ns over the comparator's decision after each rising clock edge, which adds about 95 points a clock (doc/modulator_notes.md). Outside CI a clock then cost 4.85 to 5.02 CPU s with about 673 points at tt, beside five other runs. So a clock still costs more than twice the 1.5 s that the locked rows need to fit CI, and the cost stays open (signoff/pending, simulation_cost). The trim bench keeps a one-minute limit, since a trim run's longest chain of about 1,860 clocks would take about 90 minutes. The trim_dac bench runs integrator1 alone on ideal phases and costs about 8 CPU minutes a run on the schematic, and about 13 on the extracted core with its fingers merged (doc/trim_dac_notes.md, doc/integrator1_layout.md).
+Every whole-modulator run holds its maximum step short only over the 40 ns after each clock edge, where the clock generator's edges all fall, and uses 2 ns between (doc/modulator_notes.md). Each run opens its window after 64 clocks of start-up. The dc bench prints each run's CPU seconds and accepted time points per clock. The dc runs also hold the step near 0.1 ns over the comparator's decision after each rising clock edge, which adds about 95 points a clock (doc/modulator_notes.md). In the CI run of commit 99fc481 a clock cost 3.75 to 4.81 CPU s with 659 to 680 points, eight runs side by side, and each dc run then spends about 7 CPU minutes more on the model's block runs and the core's charge run. So a clock still costs more than twice the 1.5 s that the locked rows need to fit CI, and the cost stays open (signoff/pending, simulation_cost). The trim bench keeps a one-minute limit, since a trim run's longest chain of about 1,860 clocks would take about 90 minutes. The trim_dac bench runs integrator1 alone on ideal phases and costs about 8 CPU minutes a run on the schematic, and about 13 on the extracted core with its fingers merged (doc/trim_dac_notes.md, doc/integrator1_layout.md).
 
 ## Tools
 

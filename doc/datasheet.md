@@ -26,35 +26,38 @@ Least, typical and greatest are taken over the corners and mismatch samples that
 
 | row | limit | least | typical | greatest | status | view | run |
 |---|---|---|---|---|---|---|---|
-| function_typ (rosense) | ≤ 2.5 mV | 0.02502 | 0.3156 | 0.6982 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 6eed592 |
-| function (rosense) | ≤ 2.5 mV | 0.02502 | 0.3156 | 0.6982 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 6eed592 |
-| power (rosense) | ≤ 600 uW | 268.1 | 268.1 | 268.1 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| offset_trimmed (rosense) | ≤ 200 uV |  |  |  | not measured |  | .ci/run on a fresh clone of commit 6eed592 |
-| offset_drift (rosense) | ≤ 600 uV |  |  |  | not measured |  | .ci/run on a fresh clone of commit 6eed592 |
-| offset_drift_stretch (rosense) | ≤ 300 uV |  |  |  | not measured (stretch) |  | .ci/run on a fresh clone of commit 6eed592 |
-| trim_step (rosense) | ≤ 200 uV | 187.3 | 189.6 | 197.6 | not measured | runs that finished | .ci/run on a fresh clone of commit 6eed592 |
-| trim_step (integrator1) | ≤ 200 uV | 188.2 | 190.6 | 194.2 | met | layout | .ci/run on a fresh clone of commit 6eed592 |
-| trim_monotonic (rosense) | ≥ 0 uV | 147.5 | 154.2 | 169.1 | not measured | runs that finished | .ci/run on a fresh clone of commit 6eed592 |
-| trim_range (rosense) | ≥ 10 mV | 11.25 | 11.35 | 11.45 | not measured | runs that finished | .ci/run on a fresh clone of commit 6eed592 |
-| ota1_pm (rosense) | ≥ 60 deg | 72.71 | 72.71 | 77.29 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| ota1_gain (rosense) | ≥ 50 dB | 63.79 |  | 63.79 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| ota1_cm_pm (rosense) | ≥ 45 deg | 84.01 | 85.68 | 85.68 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| ota2_pm (rosense) | ≥ 60 deg | 76.15 | 77.47 | 79.73 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| ota2_cm_pm (rosense) | ≥ 45 deg | 84.67 | 84.81 | 86.3 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| bias_startup (rosense) | ≤ 10 us | 0 | 0.12 | 0.18 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| dr (rosense) | ≥ 66 dB | 68.72 | 69.96 | 70.4 | met on the schematic | model, from block runs on the extracted integrator1 and schematic | .ci/run on a fresh clone of commit 6eed592 |
-| dr_stretch (rosense) | ≥ 72 dB | 68.72 | 69.96 | 70.4 | missed on the schematic (stretch) | model, from block runs on the extracted integrator1 and schematic | .ci/run on a fresh clone of commit 6eed592 |
-| model_agreement (rosense) | ≤ 150 uV |  |  |  | not measured |  | .ci/run on a fresh clone of commit 6eed592 |
-| sinc3_bench (rosense) | ≤ 0 | 0 | 0 | 0 | met | configured | .ci/run on a fresh clone of commit 6eed592 |
-| sinc3_checked (rosense) | ≥ 100 | 251 | 251 | 251 | met | configured | .ci/run on a fresh clone of commit 6eed592 |
-| flow_slack (rosense) | ≥ 0 ns | 0.123 | 0.123 | 0.123 | met | configured | .ci/run on a fresh clone of commit 6eed592 |
-| flow_route (rosense) | ≤ 0 | 0 | 0 | 0 | met | configured | .ci/run on a fresh clone of commit 6eed592 |
-| vref_pattern (rosense) | ≤ 1 % | 0.137 | 0.3785 | 0.702 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 6eed592 |
-| clock_latest_edge (rosense) | ≤ 40 ns | 12.21 | 16.5 | 27.73 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| cmfb_error (rosense) | ≤ 10 mV | 2.485 |  | 2.485 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| bias_startup_ramps (rosense) | ≤ 10 us | 0 | 2.115 | 6.76 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
-| ota1_flicker (rosense) | ≤ 8 uV | 5.876 | 6.249 | 7.437 | met on the schematic | schematic, estimate from .noise | .ci/run on a fresh clone of commit 6eed592 |
-| ota1_gain_swing (rosense) | ≥ 56 dB | 63.37 |  | 63.37 | met on the schematic | schematic | .ci/run on a fresh clone of commit 6eed592 |
+| function_typ (rosense) | ≤ 2.5 mV | 0.02502 | 0.3156 | 0.6982 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| function (rosense) | ≤ 2.5 mV | 0.02502 | 0.3156 | 0.6982 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| power (rosense) | ≤ 600 uW | 268.1 | 268.1 | 268.1 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| offset_trimmed (rosense) | ≤ 200 uV |  |  |  | not measured |  | .ci/run on a fresh clone of commit 99fc481 |
+| offset_drift (rosense) | ≤ 600 uV |  |  |  | not measured |  | .ci/run on a fresh clone of commit 99fc481 |
+| offset_drift_stretch (rosense) | ≤ 300 uV |  |  |  | not measured (stretch) |  | .ci/run on a fresh clone of commit 99fc481 |
+| trim_step (rosense) | ≤ 200 uV | 187.3 | 189.6 | 197.6 | not measured | runs that finished | .ci/run on a fresh clone of commit 99fc481 |
+| trim_step (integrator1) | ≤ 200 uV | 188.2 | 190.6 | 194.2 | met | layout | .ci/run on a fresh clone of commit 99fc481 |
+| trim_monotonic (rosense) | ≥ 0 uV | 147.5 | 154.2 | 169.1 | not measured | runs that finished | .ci/run on a fresh clone of commit 99fc481 |
+| trim_range (rosense) | ≥ 10 mV | 11.25 | 11.35 | 11.45 | not measured | runs that finished | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_pm (rosense) | ≥ 60 deg | 72.71 | 72.71 | 77.29 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_gain (rosense) | ≥ 50 dB | 63.79 |  | 63.79 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_cm_pm (rosense) | ≥ 45 deg | 84.01 | 85.68 | 85.68 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| ota2_pm (rosense) | ≥ 60 deg | 76.15 | 77.47 | 79.73 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| ota2_cm_pm (rosense) | ≥ 45 deg | 84.67 | 84.81 | 86.3 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| bias_startup (rosense) | ≤ 10 us | 0 | 0.12 | 0.18 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| dr (rosense) | ≥ 66 dB | 68.87 | 70.06 | 70.47 | met on the schematic | model, from block runs on the extracted integrator1 and schematic | .ci/run on a fresh clone of commit 99fc481 |
+| dr_stretch (rosense) | ≥ 72 dB | 68.87 | 70.06 | 70.47 | missed on the schematic (stretch) | model, from block runs on the extracted integrator1 and schematic | .ci/run on a fresh clone of commit 99fc481 |
+| model_agreement (rosense) | ≤ 150 uV | 0 | 3.052 | 90.33 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| sinc3_bench (rosense) | ≤ 0 | 0 | 0 | 0 | met | configured | .ci/run on a fresh clone of commit 99fc481 |
+| sinc3_checked (rosense) | ≥ 100 | 251 | 251 | 251 | met | configured | .ci/run on a fresh clone of commit 99fc481 |
+| flow_slack (rosense) | ≥ 0 ns | 0.123 | 0.123 | 0.123 | met | configured | .ci/run on a fresh clone of commit 99fc481 |
+| flow_route (rosense) | ≤ 0 | 0 | 0 | 0 | met | configured | .ci/run on a fresh clone of commit 99fc481 |
+| vref_pattern (rosense) | ≤ 1 % | 0.137 | 0.3785 | 0.702 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_pm_extracted (rosense) | ≥ 60 deg | 70.02 | 70.02 | 74.38 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_cm_pm_extracted (rosense) | ≥ 45 deg | 84.04 | 87.52 | 87.52 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_gain_extracted (rosense) | ≥ 50 dB | 63.79 |  | 63.79 | met on the schematic | extracted integrator1, schematic of the other blocks | .ci/run on a fresh clone of commit 99fc481 |
+| clock_latest_edge (rosense) | ≤ 40 ns | 12.21 | 16.5 | 27.73 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| cmfb_error (rosense) | ≤ 10 mV | 2.485 |  | 2.485 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| bias_startup_ramps (rosense) | ≤ 10 us | 0 | 2.115 | 6.76 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_flicker (rosense) | ≤ 8 uV | 5.876 | 6.249 | 7.437 | met on the schematic | schematic, estimate from .noise | .ci/run on a fresh clone of commit 99fc481 |
+| ota1_gain_swing (rosense) | ≥ 56 dB | 63.37 |  | 63.37 | met on the schematic | schematic | .ci/run on a fresh clone of commit 99fc481 |
 
 ## Gain error before trim
 

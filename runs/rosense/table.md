@@ -15,14 +15,17 @@
 | second OTA differential phase margin with its capacitors, the lower of the two phase networks | at least 60 | 76.146 | deg | fast | 76.146 | 79.725 | met on the schematic |
 | second OTA common-mode loop phase margin, the lower of the two phase networks | at least 45 | 84.672 | deg | fast | 84.672 | 86.304 | met on the schematic |
 | time from the supply reaching 90 % to the bias current within 5 % of its final value | at most 10 | 0.18 | us | slow | 0 | 0.18 | met on the schematic |
-| dynamic range at the decimated output, 0 to 24 kHz, from the model | at least 66 | 68.715 | dB | fast | 68.715 | 70.4 | met on the schematic |
-| dr_stretch | at least 72 | 68.715 | dB | fast | 68.715 | 70.4 | missed on the schematic (stretch) |
-| model's decimated output against the transistors' at the same DC input | at most 150 |  | uV |  |  |  | not measured |
+| dynamic range at the decimated output, 0 to 24 kHz, from the model | at least 66 | 68.871 | dB | fast | 68.871 | 70.472 | met on the schematic |
+| dr_stretch | at least 72 | 68.871 | dB | fast | 68.871 | 70.472 | missed on the schematic (stretch) |
+| model's decimated output against the transistors' at the same DC input | at most 150 | 90.332 | uV | fast vin=-0.045 | 0 | 90.332 | met on the schematic |
 | outputs that differ from the bench's reference or are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | decimated outputs that the bench compared | at least 100 | 251 |  | tt | 251 | 251 | met |
 | worst setup and hold slack at slow and fast with a 5 % derate | at least 0 | 0.123 | ns | tt | 0.123 | 0.123 | met |
 | violations left by the router | at most 0 | 0 |  | tt | 0 | 0 | met |
 | difference of the mean reference charge on clocks where the bit toggles and on clocks where it repeats, in percent of their mean, as a magnitude | at most 1 | 0.702 | % | tt vin=0.045 | 0.137 | 0.702 | met on the schematic |
+| first OTA differential phase margin inside the extracted integrator1, the lower of phase 1 and phase 2 | at least 60 | 70.019 | deg | tt | 70.019 | 74.378 | met on the schematic |
+| first OTA common-mode loop phase margin inside the extracted integrator1, the lower of phase 1 and phase 2 | at least 45 | 84.04 | deg | slow | 84.04 | 87.516 | met on the schematic |
+| first OTA DC gain inside the extracted integrator1, phase 2 | at least 50 | 63.793 | dB | slow | 63.793 | 63.793 | met on the schematic |
 | latest mid-supply crossing of any clock generator node after its clock edge; a later one stops whole-modulator runs whose step is long between the edges | at most 40 | 27.726 | ns | slow | 12.207 | 27.726 | met on the schematic |
 | largest output common-mode error of ota1 and ota2 against vcmo late in either phase, switched CMFB clocked, outputs held at 120 and 230 mV per side | at most 10 | 2.4855 | mV | slow | 2.4855 | 2.4855 | met on the schematic |
 | time from the supply reaching 90 % to the bias current within 5 % of its final value, for a 10 ns and a 200 us supply ramp | at most 10 | 6.76 | us | slow tramp=200u | 0 | 6.76 | met on the schematic |
