@@ -147,6 +147,8 @@ We also ran the model alone against the transistor outputs of that CI run, with 
 
 At fast the model stays within the 150 µV of model_agreement only with L, and the −45 mV input has the least margin. Its difference from the +45 mV input is not traced.
 
+In the CI run of commit 99fc481, with ota1's crossovers taken from its loops inside the extracted core (ota1_loop), the fifteen dc runs read model_diff_uv of 0.0 to 7.9 µV at tt, 0.0 to 3.7 µV at slow and 7.9 to 90.3 µV at fast, the largest at fast and −45 mV, so model_agreement is met at every input and corner.
+
 The charge run adds about a fifth to a dc run's CPU time, 5.3 CPU minutes against the 27 that the transistors took at tt beside other runs here. The dr bench still takes its full scale from the capacitor ratio, its offset from the sweep and no leak.
 
 ## Planted fault
@@ -168,6 +170,5 @@ The slip misses the dr row by more than 10 dB at every corner, and the tone stil
 
 ## Not done
 
-- model_agreement has been run through the bench at one input a corner (tt +45 mV, slow and fast −45 mV), and the model side alone at the other inputs.
 - The cause of the fast corner's larger loss of v1 a clock is not found.
 - ota2's finite gain and settling, the comparator's noise and hysteresis, the trim DAC and the input sampling switches' nonlinearity are not in the model.
