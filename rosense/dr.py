@@ -36,15 +36,9 @@ SIZE = re.compile(r"^([wl])=([0-9.eE+-]+)u$")
 
 def subcircuit_capacitors(text: str, subcircuit: str, groups: dict) -> dict[str, list[tuple[float, float]]]:
     """cap_cmim sizes (w, l in m) of each group, by the pair of nets that it joins inside subcircuit."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = {name: [] for name in groups}
     inside = False
-    for line in lines:
+    for line in ota1_loop.logical_lines(text):
         fields = line.split()
         if not fields:
             continue
